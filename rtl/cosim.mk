@@ -1,0 +1,2 @@
+cosim:
+	@echo "cosim library not built yet"; exit 1
