@@ -167,19 +167,20 @@ def read_wrdata(path, names):
     return columns
 
 
+EFFICIENCY_COLUMNS = ["vac", "iac", "vrect", "iout", "vres", "ictl",
+                      "vpa", "ipa", "vpb", "ipb", "vna", "ina", "vnb", "inb"]
+SWITCHES = {"pmos_a": ("vpa", "ipa"), "pmos_b": ("vpb", "ipb"), "nmos_a": ("vna", "ina"), "nmos_b": ("vnb", "inb")}
+
+
 def efficiency_from_file(path, start, cycles, c_reservoir):
     """Efficiency and loss split from the efficiency bench's wrdata columns."""
-    names = ["vac", "iac", "vrect", "iout", "vres", "ictl", "vsw1", "isw1", "vsw2", "isw2"]
-    w = read_wrdata(path, names)
+    w = read_wrdata(path, EFFICIENCY_COLUMNS)
     t = w["time"]
     eta = efficiency(t, w["vac"], w["iac"], w["vrect"], w["iout"], w["vres"], c_reservoir,
                      start, cycles)
-    losses = loss_split(t, {
-        "switch1": (w["vsw1"], w["isw1"]),
-        "switch2": (w["vsw2"], w["isw2"]),
-        "control": (w["vrect"], w["ictl"]),
-    }, start, cycles)
-    return eta, losses
+    parts = {name: (w[v], w[i]) for name, (v, i) in SWITCHES.items()}
+    parts["control"] = (w["vrect"], w["ictl"])
+    return eta, loss_split(t, parts, start, cycles)
 
 
 def main(argv=None):

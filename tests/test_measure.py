@@ -50,8 +50,7 @@ def test_reservoir_energy_counts():
 
 
 def test_swapped_tank_current_sign_fails():
-    w = measure.read_wrdata(CASES / "rectifier_known.txt",
-                            ["vac", "iac", "vrect", "iout", "vres", "ictl", "vsw1", "isw1", "vsw2", "isw2"])
+    w = measure.read_wrdata(CASES / "rectifier_known.txt", measure.EFFICIENCY_COLUMNS)
     with pytest.raises(MeasureError, match="not positive"):
         measure.efficiency(w["time"], w["vac"], -w["iac"], w["vrect"], w["iout"], w["vres"],
                            C_RES, START, CYCLES)
@@ -69,8 +68,10 @@ def test_window_must_be_whole_cycles_inside_trace():
 
 def test_loss_split_sides_are_not_swapped():
     _, losses = measure.efficiency_from_file(CASES / "rectifier_known.txt", START, CYCLES, C_RES)
-    assert losses["switch1"] * 1e6 == pytest.approx(62.5, rel=0.01)
-    assert losses["switch2"] * 1e6 == pytest.approx(37.5, rel=0.01)
+    assert losses["pmos_a"] * 1e6 == pytest.approx(62.5, rel=0.01)
+    assert losses["pmos_b"] * 1e6 == pytest.approx(37.5, rel=0.01)
+    assert losses["nmos_a"] * 1e6 == pytest.approx(15.0, rel=0.01)
+    assert losses["nmos_b"] * 1e6 == pytest.approx(25.0, rel=0.01)
     assert losses["control"] * 1e6 == pytest.approx(250.0, rel=1e-3)
 
 
@@ -106,7 +107,7 @@ def test_command_line(capsys):
                          "--cycles", str(CYCLES)])
     assert code == 0
     out = capsys.readouterr().out
-    assert "efficiency_pct = " in out and "loss_switch1_uw = " in out
+    assert "efficiency_pct = " in out and "loss_pmos_a_uw = " in out
     code = measure.main(["efficiency", str(CASES / "rectifier_short.txt"), "--start", str(START),
                          "--cycles", str(CYCLES)])
     assert code == 1

@@ -17,6 +17,7 @@ V_RES_START, V_RES_SLOPE = 2.5, 2e3   # V/s, so 4.7 nF stores 23.5 uW more
 I_CTL = 100e-6
 SWITCH_DROP = 0.05
 PULSE_SIDE_A, PULSE_SIDE_B = 10e-3, 6e-3   # unequal, so a swapped pair shows
+NMOS_DROP = 0.02
 
 
 def rectifier_columns():
@@ -34,7 +35,10 @@ def rectifier_columns():
     on2 = (within >= 0.5) & (within < 0.62)
     vsw1, isw1 = SWITCH_DROP * on1, PULSE_SIDE_A * on1
     vsw2, isw2 = SWITCH_DROP * on2, PULSE_SIDE_B * on2
-    return t, [vac, iac, vrect, iout, vres, ictl, vsw1, isw1, vsw2, isw2]
+    # each NMOS carries the return current of the other side's pulse
+    vna, ina = NMOS_DROP * on2, PULSE_SIDE_B * on2
+    vnb, inb = NMOS_DROP * on1, PULSE_SIDE_A * on1
+    return t, [vac, iac, vrect, iout, vres, ictl, vsw1, isw1, vsw2, isw2, vna, ina, vnb, inb]
 
 
 def write(name, t, signals):

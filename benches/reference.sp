@@ -1,0 +1,75 @@
+* Outrect supply from a rail step: vreg, taps, bandgap and power-good
+
+.include $ROOT/spice/supply.spice
+
+* rail step through the source impedance
+vsrc src 0 pwl(0 0 1u {vdd})
+rsrc src vrect 10
+cres vrect res 4.7n
+resr res 0 0.1
+
+* vcore is tied to vreg as at the top
+xsupply vrect 0 vreg vreg v0p4 v0p2 pg vbn bias_ok supply
+
+* load comes in once the rail is up, with a 1 us edge
+vmeter vreg load 0
+iload load 0 pwl(0 0 12u 0 13u {iload})
+
+.control
+set num_threads=1
+save v(vrect) v(vreg) v(v0p4) v(v0p2) v(pg) v(xsupply.vbg) i(vsrc) i(vmeter)
+tran 10n 30u
+
+* a failed meas keeps its old value, so each starts out of range
+let vreg_end = -1
+let v0p4_end = -1
+let v0p2_end = -1
+let vbg_end = -1
+let pg_end = -1
+let isrc_end = 1
+let il_end = 1
+let vreg_peak = -1
+let t_pg = -1
+meas tran vreg_end avg v(vreg) from=28u to=30u
+meas tran v0p4_end avg v(v0p4) from=28u to=30u
+meas tran v0p2_end avg v(v0p2) from=28u to=30u
+meas tran vbg_end avg v(xsupply.vbg) from=28u to=30u
+meas tran pg_end find v(pg) at=29.9u
+meas tran isrc_end avg i(vsrc) from=28u to=30u
+meas tran il_end avg i(vmeter) from=28u to=30u
+meas tran vreg_peak max v(vreg) from=0 to=12u
+let pghalf = v(pg) - 0.5*v(vreg)
+meas tran t_pg when pghalf=0 rise=1
+
+if vreg_end gt 0
+  let error = 100*abs(vreg_end - 1.2)/1.2
+  echo "vreg_v = $&vreg_end"
+  echo "vreg_error_pct = $&error"
+end
+if v0p4_end gt 0
+  echo "v0p4_v = $&v0p4_end"
+end
+if v0p2_end gt 0
+  echo "v0p2_v = $&v0p2_end"
+end
+if vbg_end gt 0
+  echo "vbg_v = $&vbg_end"
+end
+if pg_end ge 0
+  let pg_high = pg_end gt 0.5*vreg_end
+  echo "pg = $&pg_high"
+end
+if isrc_end lt 0
+  let iq = (-isrc_end - il_end)*1e6
+  echo "iq_supply_ua = $&iq"
+end
+if vreg_peak gt 0
+  echo "vreg_max_v = $&vreg_peak"
+end
+if t_pg gt 0
+  let t_pg_us = t_pg*1e6
+  echo "pg_rise_us = $&t_pg_us"
+end
+.endc
+
+.end

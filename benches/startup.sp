@@ -1,0 +1,66 @@
+* Outrect start-up from the zero state at a fixed carrier for a {vdd} rail, {iload} load
+.include $ROOT/spice/rectifier.spice
+.include $ROOT/spice/supply.spice
+.include $ROOT/spice/cal_io.spice
+.include $ROOT/spice/outrect.spice
+.include $ROOT/benches/link.inc
+.model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
+
+.param amp=0.3 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n
+.csparam preset_value={vdd}
+
+xchip ac1 ac2 vrect 0 vreg v0p4 v0p2 pg clk code0 code1 code2 code3 done outrect
+xpgload pg pgbuf vreg 0 sg13g2_buf_1
+xdoneload done donebuf vreg 0 sg13g2_buf_1
+ctap4 v0p4 0 20f
+ctap2 v0p2 0 20f
+* load: a current sink that fades below 0.6 V, as the logic it stands for does, so it can't
+* pull an unpowered vreg below ground
+bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
+
+.control
+set num_threads=1
+* trapezoidal at the default reltol halves the run time of the switching rectifier
+option reltol=1e-3 method=trap
+save v(vrect) v(vreg) v(pg) v(xchip.bias_ok) v(xchip.xrectifier.gp1) v(xchip.xrectifier.gp2)
++ v(xchip.xrectifier.c0) v(xchip.xrectifier.c1) v(xchip.xrectifier.c2) v(xchip.xrectifier.c3)
+let servo_first = 0.3
+.endc
+.include $ROOT/benches/servo.inc
+.control
+tran 1n 16u uic
+
+* power-good after carrier onset at t = 0
+meas tran pg_delay when v(pg)=0.6 rise=1
+let pg_delay_us = pg_delay * 1e6
+echo "pg_delay_us = $&pg_delay_us"
+meas tran vreg_at_pg find v(vreg) when v(pg)=0.6 rise=1
+echo "vreg_at_pg_v = $&vreg_at_pg"
+meas tran vreg_max max v(vreg)
+echo "vreg_max_v = $&vreg_max"
+meas tran vrect_end find v(vrect) at=16u
+echo "vrect_end_v = $&vrect_end"
+
+* switch gates and code before bias-valid and before pg
+meas tran bias_valid when v(xchip.bias_ok)=0.6 rise=1
+let gate_a = v(vrect) - v(xchip.xrectifier.gp1)
+let gate_b = v(vrect) - v(xchip.xrectifier.gp2)
+meas tran gate_a_max max gate_a from=0 to=bias_valid
+meas tran gate_b_max max gate_b from=0 to=bias_valid
+let gate_on_before_bias = gate_a_max
+if gate_b_max gt gate_a_max
+  let gate_on_before_bias = gate_b_max
+end
+echo "gate_on_before_bias_v = $&gate_on_before_bias"
+let c0_high = v(xchip.xrectifier.c0) - 0.5 * v(vrect)
+let c1_high = v(xchip.xrectifier.c1) - 0.5 * v(vrect)
+let c2_high = v(xchip.xrectifier.c2) - 0.5 * v(vrect)
+let c3_high = v(xchip.xrectifier.c3) - 0.5 * v(vrect)
+meas tran c0_max max c0_high from=0 to=pg_delay
+meas tran c1_max max c1_high from=0 to=pg_delay
+meas tran c2_max max c2_high from=0 to=pg_delay
+meas tran c3_max max c3_high from=0 to=pg_delay
+let code_before_pg = (c0_max gt 0) + 2 * (c1_max gt 0) + 4 * (c2_max gt 0) + 8 * (c3_max gt 0)
+echo "code_before_pg = $&code_before_pg"
+.endc
+.end

@@ -1,0 +1,109 @@
+* Outrect whole circuit: onset, start-up, calibration, carrier dip and recalibration at {vdd}
+.include $ROOT/spice/rectifier.spice
+.include $ROOT/spice/supply.spice
+.include $ROOT/spice/cal_io.spice
+.include $ROOT/benches/link.inc
+.model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
+
+.param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=12u dip_length=4.5u dip_depth=0.3 clock_delay=75n
+.csparam preset_value={vdd}
+.csparam load_value={iload}
+.csparam dip_value={dip_start}
+.csparam half_rail={vdd/2}
+
+.include $ROOT/benches/chip.inc
+xlogic clk pg early code0 code1 code2 code3 done vreg 0 cal_io
+* load: a current sink that fades below 0.6 V, as the logic it stands for does, so it can't
+* pull an unpowered vreg below ground
+bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
+
+.control
+set num_threads=1
+* trapezoidal at the default reltol halves the run time of the switching rectifier
+option reltol=1e-3 method=trap
+save v(vrect) v(vreg) v(pg) v(done) v(code0) v(code1) v(code2) v(code3) v(ac1) v(ac2)
++ i(vctlmeter) i(vsupplymeter) i(vtank) v(xrectifier.gp1) v(xrectifier.gp2)
++ v(xrectifier.xbridge.gn1) v(xrectifier.xbridge.gn2) v(xrectifier.xcompa.acl) v(xrectifier.xcompa.cg)
++ v(xrectifier.xcompa.x1) v(xrectifier.xcompa.x1b) v(xrectifier.xcompb.acl) v(xrectifier.xcompb.cg)
++ v(xrectifier.xcompb.x1) v(xrectifier.xcompb.x1b) v(xrectifier.xlatch.acg) v(xrectifier.xlatch.acl)
++ v(xrectifier.xlatch.refg) v(xrectifier.xlatch.top)
+let servo_first = 0.5
+.endc
+.include $ROOT/benches/servo.inc
+.control
+tran 1n 28u uic
+
+* start-up and first calibration
+let t_pg = -1
+let t_done = -1
+meas tran t_pg when v(pg)=0.6 rise=1
+meas tran t_done when v(done)=0.6 rise=1
+let t_first = t_done + 0.2u
+let code_first = -1
+if t_done gt 0
+  meas tran b0 find v(code0) at=$&t_first
+  meas tran b1 find v(code1) at=$&t_first
+  meas tran b2 find v(code2) at=$&t_first
+  meas tran b3 find v(code3) at=$&t_first
+  let code_first = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6) + 8 * (b3 gt 0.6)
+end
+let pg_us = t_pg * 1e6
+let done_us = t_done * 1e6
+echo "pg_us = $&pg_us"
+echo "done_us = $&done_us"
+echo "code_first = $&code_first"
+
+* carrier dip: pg falls, returns, and the search runs again
+let t_fall = -1
+let t_back = -1
+let t_done_back = -1
+meas tran t_fall when v(pg)=0.6 fall=1
+meas tran t_back when v(pg)=0.6 rise=2
+meas tran t_done_back when v(done)=0.6 rise=2
+meas tran vrect_dip min v(vrect) from=$&dip_value to=28u
+echo "vrect_dip_v = $&vrect_dip"
+let dip_end = dip_value + 4.7u
+let fell = (t_fall gt dip_value) and (t_fall lt dip_end)
+let back = (t_back gt t_fall) and (t_done_back gt t_back)
+echo "pg_fell = $&fell"
+let back_us = (t_back - dip_value) * 1e6
+echo "pg_back_after_dip_us = $&back_us"
+
+* the end: 20 measured cycles
+meas tran vreg_end avg v(vreg) from=26u to=28u
+meas tran pg_end find v(pg) at=28u
+meas tran done_end find v(done) at=28u
+meas tran e0 find v(code0) at=28u
+meas tran e1 find v(code1) at=28u
+meas tran e2 find v(code2) at=28u
+meas tran e3 find v(code3) at=28u
+let code_end = (e0 gt 0.6) + 2 * (e1 gt 0.6) + 4 * (e2 gt 0.6) + 8 * (e3 gt 0.6)
+echo "code_end = $&code_end"
+echo "vreg_end_v = $&vreg_end"
+let regulated = (vreg_end gt 1.14) and (vreg_end lt 1.26)
+let recal_ok = fell and back
+echo "recal_ok = $&recal_ok"
+let function_ok = regulated and (pg_end gt 0.6) and (done_end gt 0.6) and recal_ok
+echo "function_ok = $&function_ok"
+
+* quiescent current: both rail feeds less the load; the logic is not simulated at transistor level
+let i_rail = i(vctlmeter) + i(vsupplymeter)
+meas tran i_rail_avg avg i_rail from=26u to=28u
+meas tran i_ctl_avg avg i(vctlmeter) from=26u to=28u
+let iq_ua = (i_rail_avg - load_value) * 1e6
+let ictl_ua = i_ctl_avg * 1e6
+echo "iq_ua = $&iq_ua"
+echo "ictl_ua = $&ictl_ua"
+
+* turn-off error of side A in the last cycle: switch current extrapolated to zero
+meas tran t_off when v(xrectifier.gp1)=$&half_rail rise=last
+let t_a = t_off - 2n
+let t_b = t_off - 0.5n
+meas tran i_a find i(vtank) at=$&t_a
+meas tran i_b find i(vtank) at=$&t_b
+let t_zero = t_b + i_b * (t_b - t_a) / (i_a - i_b)
+let toff_error_ns = (t_off - t_zero) * 1e9
+echo "toff_error_ns = $&toff_error_ns"
+.endc
+.include $ROOT/benches/stress.inc
+.end
