@@ -7,6 +7,9 @@
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
 .param amp=0.45 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n step_up=9u
+* trapezoidal at the default reltol halves the run time of the switching rectifier;
+* a netlist option, because reset drops options set in .control
+.options method=trap reltol=1e-3
 .csparam preset_value={vdd}
 
 xchip ac1 ac2 vrect 0 vreg v0p4 v0p2 pg clk code0 code1 code2 code3 done outrect
@@ -20,11 +23,10 @@ vloadlevel loadlevel 0 pwl(0 100u {step_up} 100u {step_up + 1u} 1m {step_up + 3u
 rloadlevel loadlevel 0 1meg
 bload vreg 0 i = v(loadlevel) * min(1, max(v(vreg), 0) / 0.6)
 
+.save v(vrect) v(vreg) v(pg) v(code0) v(code1) v(code2) v(code3) v(done) i(vpreset)
+
 .control
 set num_threads=1
-* trapezoidal at the default reltol halves the run time of the switching rectifier
-option reltol=1e-3 method=trap
-save v(vrect) v(vreg) v(pg) v(code0) v(code1) v(code2) v(code3) v(done)
 * the servo holds the rail at the light load, so the step sits well after its runs
 alterparam step_up = 100u
 let servo_first = 0.35

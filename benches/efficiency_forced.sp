@@ -4,6 +4,9 @@
 .include $ROOT/benches/link.inc
 
 .param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n code=0
+* trapezoidal at the default reltol halves the run time of the switching rectifier;
+* a netlist option, because reset drops options set in .control
+.options method=trap reltol=1e-3
 .csparam preset_value={vdd}
 
 .include $ROOT/benches/chip.inc
@@ -28,8 +31,6 @@ xbit3 code3 bit3 vreg 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* trapezoidal at the default reltol halves the run time of the switching rectifier
-option reltol=1e-3 method=trap
 .endc
 .include $ROOT/benches/efficiency_save.inc
 .control

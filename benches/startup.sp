@@ -7,6 +7,9 @@
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
 .param amp=0.3 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n
+* trapezoidal at the default reltol halves the run time of the switching rectifier;
+* a netlist option, because reset drops options set in .control
+.options method=trap reltol=1e-3
 .csparam preset_value={vdd}
 
 xchip ac1 ac2 vrect 0 vreg v0p4 v0p2 pg clk code0 code1 code2 code3 done outrect
@@ -18,12 +21,11 @@ ctap2 v0p2 0 20f
 * pull an unpowered vreg below ground
 bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 
+.save v(vrect) v(vreg) v(pg) v(xchip.bias_ok) v(xchip.xrectifier.gp1) v(xchip.xrectifier.gp2)
++ v(xchip.xrectifier.c0) v(xchip.xrectifier.c1) v(xchip.xrectifier.c2) v(xchip.xrectifier.c3) i(vpreset)
+
 .control
 set num_threads=1
-* trapezoidal at the default reltol halves the run time of the switching rectifier
-option reltol=1e-3 method=trap
-save v(vrect) v(vreg) v(pg) v(xchip.bias_ok) v(xchip.xrectifier.gp1) v(xchip.xrectifier.gp2)
-+ v(xchip.xrectifier.c0) v(xchip.xrectifier.c1) v(xchip.xrectifier.c2) v(xchip.xrectifier.c3)
 let servo_first = 0.3
 .endc
 .include $ROOT/benches/servo.inc

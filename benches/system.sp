@@ -6,6 +6,9 @@
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
 .param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=12u dip_length=4.5u dip_depth=0.3 clock_delay=75n
+* trapezoidal at the default reltol halves the run time of the switching rectifier;
+* a netlist option, because reset drops options set in .control
+.options method=trap reltol=1e-3
 .csparam preset_value={vdd}
 .csparam load_value={iload}
 .csparam dip_value={dip_start}
@@ -17,16 +20,15 @@ xlogic clk pg early code0 code1 code2 code3 done vreg 0 cal_io
 * pull an unpowered vreg below ground
 bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 
-.control
-set num_threads=1
-* trapezoidal at the default reltol halves the run time of the switching rectifier
-option reltol=1e-3 method=trap
-save v(vrect) v(vreg) v(pg) v(done) v(code0) v(code1) v(code2) v(code3) v(ac1) v(ac2)
+.save v(vrect) v(vreg) v(pg) v(done) v(code0) v(code1) v(code2) v(code3) v(ac1) v(ac2)
 + i(vctlmeter) i(vsupplymeter) i(vtank) v(xrectifier.gp1) v(xrectifier.gp2)
 + v(xrectifier.xbridge.gn1) v(xrectifier.xbridge.gn2) v(xrectifier.xcompa.acl) v(xrectifier.xcompa.cg)
 + v(xrectifier.xcompa.x1) v(xrectifier.xcompa.x1b) v(xrectifier.xcompb.acl) v(xrectifier.xcompb.cg)
 + v(xrectifier.xcompb.x1) v(xrectifier.xcompb.x1b) v(xrectifier.xlatch.acg) v(xrectifier.xlatch.acl)
-+ v(xrectifier.xlatch.refg) v(xrectifier.xlatch.top)
++ v(xrectifier.xlatch.refg) v(xrectifier.xlatch.top) i(vpreset)
+
+.control
+set num_threads=1
 let servo_first = 0.5
 .endc
 .include $ROOT/benches/servo.inc

@@ -26,6 +26,84 @@ ngspice control language
   is not expanded. Shared control steps are therefore ``.include`` fragments with their own
   ``.control`` block, and indexed values go through a plain vector first.
 
+Rectifier
+---------
+
+Slow comparator turn-on
+  The first comparator took about 8 ns to turn the switch on, because ac edges coupled through the
+  input device's gate-source capacitance into the common-gate node. Fix: a 150 fF cap_cmim from that
+  node to vrect. Too many threshold units on the comparison node, and a turn-on path through the delay
+  line, kept it near 8 ns. Fewer units and a turn-on path that bypasses the delay line (the driver's
+  OAI21 input) brought it to 4.1 ns at 2.5 V (rect_core bench). That is still over the plan's 2 ns, and
+  it is listed.
+
+Spurious turn-off right after turn-on
+  A switched threshold current source left a node floating at vctl, and its charge dumped into the
+  comparator output when it was switched in. Fix: anticipation by steering part of the input device's
+  current to vss while the switch is on.
+
+Latch read early at every code
+  The latch captured its result at the next turn-on, when ac1 was already 0.6 V above vctl and the
+  sample switch leaked into the held sample. Its register also never loaded, because the inverter in
+  front of it was no stronger than the keeper, and its long-L sample delay gave a 4 ns window with
+  glitches. Fix: the register is clocked when ac1 falls, the inverter is stronger with 8 um keepers,
+  and the sample delay uses standard inverters (about 1 ns).
+
+Latch offset from charge injection
+  Charge injection of the sample switch moved the decision boundary to +0.51 ns. A 0.5 um dummy switch
+  over-corrected to below -1.1 ns and a 0.3 um one gave -0.59 ns with a 1 um sample switch. Fix: a
+  0.3 um dummy with a 2 um sample switch gives -0.14 ns (latch bench).
+
+Latch bench zero crossing
+  A separate run with a late turn-off put the zero crossing 2.4 ns later than in the swept runs,
+  because the crossing moves with the timing of earlier cycles. Fix: each swept run extrapolates its own
+  zero from the switch current over the 2 ns before turn-off.
+
+Trim bench at 2.0 V
+  The operating point failed at code 2 and above, and uic failed at the first step. Fix: the bench ramps
+  its supply over 10 ns and measures the output after the input edge.
+
+Supply
+------
+
+HBT self-heating from the zero state
+  At 85 C a start from the zero state stopped with "temperature limiting function received NaN",
+  because the self-heating node of the npn13G2 stalls at zero current. Fix: selft=0 on every npn13G2,
+  passed through the symbol's Nx attribute since its format has no other hook. The array dissipates
+  microwatts.
+
+Reference-valid detector loaded the string
+  An npn collector against a weak pull-up saturated and drew base current from the string tap, which
+  pulled vref 2.5% low at 85 C. Fix: a PMOS comparator of the tap against a diode-connected VBE.
+
+vbg followed the rail during the ramp
+  The bandgap amplifier's output sat at 0 V before vbn existed, so M0 was fully on, vbg rose to 2.3 V
+  and ref_ok asserted. Fix: the amplifier holds its output at vrect until vbn is up.
+
+Bandgap temperature drift
+  With R2/R1 = 10, vbg drifted by +0.6 mV/K. The npn13G2's VBE falls only about 1.3 mV/K at these
+  current densities, so its zero-TC voltage is about 1.08 V rather than 1.2 V. Fix: a ratio of 7.5, with
+  the string ratio setting vref to 0.6 V.
+
+Bias leaker stayed on at 3.3 V
+  The weak pull-down on the leaker's shut-off node (0.5/40, gate at vrect) beat the core's copy, so the
+  bias drew 68 uA. Fix: 0.5/100, a doubled copy and a capacitor on the node. A weak leaker started the
+  bias only at 1.30 V, and a 1/2 leaker now starts it between 1.0 and 1.14 V across corners.
+
+Operating point of the AC benches
+  The default 10 us pseudo-transient left the 400 pF unsettled (vreg 1.7 to 2.3 V with the gate at the
+  rail), which gave wrong loop gains, and reltol 1e-4 broke convergence. Fix: a 300 us pseudo-transient,
+  and the decks print nothing unless vreg or vbg lands in range.
+
+pg hysteresis too large
+  A 4/2 pair ran in moderate inversion (about 83 mV per e-fold), so the switched 4:1 device gave more
+  than 100 mV of hysteresis and pg stayed high at fb 0.45 V. Fix: a 20/1 pair with a 52 um switched
+  device, about 55 mV.
+
+Regulator phase margin at 1 mA
+  The larger pg_comp input pair loaded fb and the string-tap pole cut the margin at 1 mA to 52 degrees.
+  Fix: a 0.5 pF feed-forward capacitor from vreg to fb, back to 67 degrees (regulator_ac bench).
+
 Domain crossings
 ----------------
 
