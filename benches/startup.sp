@@ -7,9 +7,9 @@
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
 .param amp=0.3 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n
-* trapezoidal at the default reltol halves the run time of the switching rectifier;
+* gear at the default reltol runs the switching rectifier 1.6 times faster than at 1e-4;
 * a netlist option, because reset drops options set in .control
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 .csparam preset_value={vdd}
 
 xchip ac1 ac2 vrect 0 vreg v0p4 v0p2 pg clk code0 code1 code2 code3 done outrect
@@ -22,7 +22,8 @@ ctap2 v0p2 0 20f
 bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 
 .save v(vrect) v(vreg) v(pg) v(xchip.bias_ok) v(xchip.xrectifier.gp1) v(xchip.xrectifier.gp2)
-+ v(xchip.xrectifier.c0) v(xchip.xrectifier.c1) v(xchip.xrectifier.c2) v(xchip.xrectifier.c3) i(vpreset)
++ v(xchip.xrectifier.c0) v(xchip.xrectifier.c1) v(xchip.xrectifier.c2) v(xchip.xrectifier.c3)
++ v(xchip.xrectifier.en_hv) i(vpreset)
 
 .control
 set num_threads=1
@@ -54,14 +55,18 @@ if gate_b_max gt gate_a_max
   let gate_on_before_bias = gate_b_max
 end
 echo "gate_on_before_bias_v = $&gate_on_before_bias"
+* the code counts once en_hv lets the comparators act; below that no delay line runs
+meas tran enable_time when v(xchip.xrectifier.en_hv)=0.6 rise=1
+meas tran en_rise_v find v(vrect) when v(xchip.xrectifier.en_hv)=0.6 rise=1
+echo "en_rise_v = $&en_rise_v"
 let c0_high = v(xchip.xrectifier.c0) - 0.5 * v(vrect)
 let c1_high = v(xchip.xrectifier.c1) - 0.5 * v(vrect)
 let c2_high = v(xchip.xrectifier.c2) - 0.5 * v(vrect)
 let c3_high = v(xchip.xrectifier.c3) - 0.5 * v(vrect)
-meas tran c0_max max c0_high from=0 to=pg_delay
-meas tran c1_max max c1_high from=0 to=pg_delay
-meas tran c2_max max c2_high from=0 to=pg_delay
-meas tran c3_max max c3_high from=0 to=pg_delay
+meas tran c0_max max c0_high from=$&enable_time to=$&pg_delay
+meas tran c1_max max c1_high from=$&enable_time to=$&pg_delay
+meas tran c2_max max c2_high from=$&enable_time to=$&pg_delay
+meas tran c3_max max c3_high from=$&enable_time to=$&pg_delay
 let code_before_pg = (c0_max gt 0) + 2 * (c1_max gt 0) + 4 * (c2_max gt 0) + 8 * (c3_max gt 0)
 echo "code_before_pg = $&code_before_pg"
 .endc

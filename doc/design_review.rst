@@ -35,7 +35,9 @@ step that will bring the missing test.
        fall resets the search without going passive. Bias, bandgap and LDO work from 1.6 V at slow_cold.
        Every measured run uses a fixed carrier amplitude found by a short servo pre-run.
      - startup bench at a fixed amplitude; system bench with a carrier dip that drops pg, after which pg
-       returns and the code freezes again. Slow_cold is run by sign-off and listed while it misses.
+       returns and the code freezes again (project row recalibration). The dip is 4.5 us at 30%, since
+       2 us can't drop pg at 1 mA (design notes). Slow_cold is run by sign-off and listed while it
+       misses.
    * - DR3
      - At a 3.3 V rail the cross-coupled NMOS gates and the latch input see 3.4 to 4.3 V, over the 3.3 V
        rating of HV devices.

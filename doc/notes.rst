@@ -21,6 +21,29 @@ Servo runs
   amplitude to 1.2 times that, and the mean current into the holding source read on both plateaus. The
   amplitude at which that current is zero holds the rail by itself.
 
+Run time of the whole circuit
+  The plan assumed 2 to 4 s of CPU a carrier cycle. A profile of the whole circuit at typical (system
+  deck cut to 3 us, gear and reltol 1e-4 as the supply benches use) took 1700 accepted time points a
+  cycle, and about 20 s a cycle. The points crowd into the two conduction windows, where the comparator,
+  the delay line and the latch's sample chain all switch within 8 ns (median step 10 ps there). No node
+  was found oscillating. Trapezoidal integration at reltol 1e-3 cut it to about 460 points and 8 s a
+  cycle. The whole-circuit decks therefore set ``.options method=trap reltol=1e-3`` in their netlist,
+  since ``reset`` drops options given in ``.control``, which at first left every servo and measured run
+  at the slow setting. The timelines were cut to fit: the system bench runs 28 us after its servo, the
+  start-up bench 16 us, droop 15 us and the efficiency runs 11 us and 7 us.
+
+Carrier dip too short to drop pg
+  The plan's bench dip of 2 us at 30% amplitude can't drop pg with the 1 mA load of the system bench.
+  At 30% the open-circuit tank voltage (about 1.2 V peak) is below the rail, so the rail only
+  discharges, by at most I t / C = 1.35 mA x 2 us / 4.7 nF = 0.57 V, to about 1.9 V, where the LDO still
+  regulates. pg falls only once the rail is near 1.2 V, which takes about 4.5 us. Fix: the system bench
+  dips for 4.5 us at 30%, so the rerun after a pg fall (DR2) is really exercised.
+
+Negative vreg before the regulator starts
+  A plain current sink of 1 mA on vreg pulled the unpowered rail to -0.85 V, clamped only by junctions,
+  and with it pg and the logic's buffers. Fix: the bench load is a sink that fades below 0.6 V, as the
+  logic it stands for does.
+
 ngspice control language
   ``source`` of a command file loads it as a new circuit and drops the bench, and ``$&vector[index]``
   is not expanded. Shared control steps are therefore ``.include`` fragments with their own

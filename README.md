@@ -15,6 +15,26 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 RESULTS_TABLE
 
+## How it works
+
+At carrier onset every node is at zero. The body diodes of the PMOS switches and the cross-coupled NMOS pair rectify passively and charge the reservoir. Near 1.0 V of rail the bias cell's leaker starts the beta multiplier, and near 1.1 V the vrect-domain supervisor raises en_hv from its undervoltage detector and the bias-valid flag. The comparators then switch actively with code 0000, the earliest turn-off, because the shifters that carry the code from the 1.2 V domain are held low until vcore is present. The bandgap, the LDO and pg come up from the rail.
+
+pg releases the calibration logic. The SAR starts at 1000 and, for each bit, waits two carrier cycles and votes over nine cycles of the latch's early/late result (five or more early keep the bit). After bit 0 the code freezes and done rises, about 4.6 us after pg. A falling pg resets the search to 0000 with the rectifier still active, and the search runs again when pg returns.
+
+Each comparator turns its switch on when ac rises above vrect and off a little ahead of the current zero crossing. The coded delay line then adds 0.4 ns a step. The latch samples ac1 against vrect about 1 ns after side A's gate crossing, auto-zeroed during conduction, and holds its result to the next cycle.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| ac1, ac2 | in | coil | receive coil terminals |
+| vrect | out | 2.0 to 3.3 V | rectified rail, 4.7 nF reservoir off chip |
+| vreg | out | 1.2 V | regulated rail for sg13g2_stdcell logic, 400 pF on chip |
+| v0p4, v0p2 | out | analog | taps of the regulator's divider |
+| pg | out | 1.2 V | power-good, rises at fb 0.55 V and falls at 0.50 V |
+| clk | in | 1.2 V | 10 MHz, locked to the carrier |
+| code[3:0] | out | 1.2 V | frozen turn-off code |
+| done | out | 1.2 V | calibration finished |
+| vss | | | ground and substrate |
+
 ## Using it
 
 Two commands cover the work:
