@@ -6,9 +6,10 @@
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
 .param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n
-* gear at the default reltol runs the switching rectifier 1.6 times faster than at 1e-4;
-* a netlist option, because reset drops options set in .control
-.options method=gear reltol=1e-3
+* trapezoidal at the default reltol halves the run time of the switching rectifier, and 50
+* iterations a step carry the bandgap's npn13G2 through its start; a netlist option, because
+* reset drops options set in .control
+.options method=trap reltol=1e-3 itl4=50
 .csparam preset_value={vdd}
 
 .include $ROOT/benches/chip.inc
