@@ -87,5 +87,5 @@ step that will bring the missing test.
      - The CPU budget left out the planted faults and assumed a time for each carrier cycle.
      - medium
      - The first system run at typical is timed, and the faults aim at short benches.
-     - The first system run's seconds per carrier cycle are in the design notes and the README. The faults
-       are not built yet (next steps).
+     - The first system run at typical took 6.7 s of wall time a carrier cycle with eight runs sharing
+       eight cores (README bench table, design notes). The faults are not built yet (next steps).

@@ -27,10 +27,25 @@ Run time of the whole circuit
   cycle, and about 20 s a cycle. The points crowd into the two conduction windows, where the comparator,
   the delay line and the latch's sample chain all switch within 8 ns (median step 10 ps there). No node
   was found oscillating. Trapezoidal integration at reltol 1e-3 cut it to about 460 points and 8 s a
-  cycle. The whole-circuit decks therefore set ``.options method=trap reltol=1e-3`` in their netlist,
+  cycle. The whole-circuit decks therefore set their integration options in the netlist,
   since ``reset`` drops options given in ``.control``, which at first left every servo and measured run
   at the slow setting. The timelines were cut to fit: the system bench runs 28 us after its servo, the
   start-up bench 16 us, droop 15 us and the efficiency runs 11 us and 7 us.
+
+npn13G2 stopped the whole-circuit runs
+  With trapezoidal integration at reltol 1e-3 the system run stopped at 18.5 us ("timestep too small",
+  trouble with an npn13G2 unit of the bandgap's 8-unit side), during the recovery after the dip, and at
+  slow_cold at 5.4 us. Gear at reltol 1e-3 stopped on the same device at 0.9 us of the start-up servo,
+  with or without 50 Newton iterations a step. Gear at reltol 1e-4 passed but is 1.9 times slower.
+  Fix: trapezoidal at reltol 1e-3 with itl4=50, which passed the same 1.6 us start that gear failed.
+  Whether it carries every corner is read from the sign-off run; a run that still stops is listed.
+
+Efficiency bench not measured
+  In the CI run the forced-code runs at typical stopped on the bandgap's npn13G2 (above), so the
+  efficiency rows have no figure yet. An earlier trapezoidal run without itl4 measured 73.7% at the
+  calibrated code 13 and 77.5% and 77.1% at codes 12 and 14. Both neighbours better by almost 4 points
+  is not the shape of a search error, so the calibrated and forced runs (different hold and
+  measurement times) are suspected of measuring different states. Not fixed yet.
 
 Carrier dip too short to drop pg
   The plan's bench dip of 2 us at 30% amplitude can't drop pg with the 1 mA load of the system bench.

@@ -13,7 +13,36 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 ## Results
 
-RESULTS_TABLE
+This is the first whole-circuit cut: every leaf is a first-cut transistor schematic, the rectifier core is not drawn yet, and the Python model, the logic's own benches and flow, the datasheet and the planted faults come later. Every figure below is a schematic figure from the sign-off run `signoff run signoff/outrect.toml` of the commit that this README belongs to (CI's `make test`), unless a row names another run. Nothing here comes from the model or from an extracted layout yet. Rows that are not met are listed, with their reasons, in signoff/pending.
+
+Figures from the CI run of this commit's benches (`make test` on a clean clone, trapezoidal whole-circuit decks), schematic, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. "stopped" means that ngspice ended the run with "timestep too small" on an npn13G2 of the bandgap, the main open problem of this cut.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Whole circuit works (function_ok) | 1 | 1 | 0 (second search not frozen by 28 us) | stopped at 8.2 us | met at tt (function_typical), open at the corners |
+| Quiescent current, load excluded | 360 uA | 333 uA | | | met at tt; the logic's 15 uA is not simulated and not included |
+| Power-good after onset, 2.0 V, 10 uA | 15 us | 13.5 us | pg never rises (rail 1.17 V) | 8.0 us | open at slow_cold |
+| Largest vreg during start (project) | 1.32 V | 1.21 V | 0.00 V (no start) | 1.24 V | met |
+| Rectifier efficiency, 2.5 V, 1 mA | 70% | stopped | bench failed | stopped | open |
+| Better neighbour's gain | 1 point | stopped | bench failed | stopped | open |
+| vreg error, untrimmed, 12 conditions | 5% | 0.77% worst | 1.11% worst | 1.02% worst | met |
+| vreg error, 30 mismatch samples at -20 and 85 C | 5% | see below | | | from the same run |
+| Regulator phase margin, 10 uA / 1 mA | 45 deg | 68.0 / 67.4 | 70.7 / 70.3 | 64.8 / 63.7 | met |
+| Regulator phase margin, 0.1 mA (project) | 45 deg | 72.9 | 73.8 | 71.4 | met |
+| Bandgap amplifier phase margin | 45 deg | 77.6 | 76.6 | 78.6 | met |
+| Droop, 0.1 to 1 mA step | 150 mV | stopped at 7.3 us | see signoff | stopped at 2.3 us | open |
+| vreg noise, 100 Hz to 100 kHz (stretch, .noise estimate) | 150 uV | 184 uV | 172 uV | 197 uV | stretch, missed |
+| Gate stress, onset to end (project) | 3.3 V | 2.78 V | 2.71 V | stopped | open at fast_hot |
+| Recalibration after the dip (project) | 1 | 1 | 0 | stopped | open at the corners |
+| Frozen code, first and after the dip | | 14, 15 | 4, 4 | | printed |
+| Turn-off error of the frozen code | | -0.16 ns | 0.27 ns | | printed |
+| Latch boundary against the zero crossing (project) | 0.25 ns | -0.14 ns | -0.45 ns | +1.55 ns | open at the corners |
+| Trim range / largest step (project) | 6 ns / 0.5 ns | 6.18 / 0.49 | 7.14 / 0.56 | 5.45 / 0.43 | open at the corners |
+| Code held at 0000 before pg (project) | 0 | 0 | not measured | 0 | open at slow_cold |
+| Bias start, undervoltage rise | | 1.13 V | 1.26 V | 0.95 V | printed |
+| Search through the stdcell interface (cosim) | code 11 | 11, done 4.62 us | 11 | 11 | met |
+
+The signoff table of the same run (build/signoff/outrect/spec/table.md) holds every row with its worst case, including the mismatch samples.
 
 ## How it works
 
@@ -63,4 +92,23 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 ## Benches
 
-BENCH_TABLE
+Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each finds its fixed carrier amplitude in a servo pre-run of its own (benches/servo.inc) and prints it as amp_v.
+
+Times are wall minutes of each run in the CI run of this commit, with eight runs sharing eight cores. The first system run at typical took 6.7 s of wall time for each carrier cycle (361 cycles, servo included), against the 2 to 4 s the plan assumed, so CI takes about 70 minutes rather than 30.
+
+| Bench | What it does | Rows | Minutes a run |
+|---|---|---|---|
+| system | carrier onset from the zero state at 1 mA, start-up, search, a 4.5 us dip at 30% amplitude that drops pg, recovery and a second search, 20 measured cycles | function_typical, function, quiescent, gate_stress, recalibration | 40 |
+| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 15 to 23 |
+| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | up to 31 |
+| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 23 to 27 |
+| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, reference_start | 0.1 |
+| regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |
+| bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |
+| noise | .noise of vreg at 1 mA | noise_stretch | 0.4 |
+| bias_start | rail ramp from the zero-current state | bias_start | 0.1 |
+| latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 2 |
+| trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1 |
+| supervisor | rail ramp up and down, shifters from the zero state and set the wrong way | shifter_held_low | 0.2 |
+| cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 0.5 |
+| rect_core | rectifier core alone, efficiency at a fixed code (design bench, no row) | | 11 |
