@@ -13,9 +13,9 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 ## Results
 
-This is the first whole-circuit cut: every leaf is a first-cut transistor schematic, the rectifier core is not drawn yet, and the Python model, the logic's own benches and flow, the datasheet and the planted faults come later. Every figure below is a schematic figure from the sign-off run `signoff run signoff/outrect.toml` of the commit that this README belongs to (CI's `make test`), unless a row names another run. Nothing here comes from the model or from an extracted layout yet. Rows that are not met are listed, with their reasons, in signoff/pending.
+This is the first whole-circuit cut: every leaf is a first-cut transistor schematic, the rectifier core is not drawn yet, and the Python model, the logic's own benches and flow, the datasheet and the planted faults come later. Every figure below is a schematic figure from one sign-off run, named below. Nothing here comes from the model or from an extracted layout yet. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-Figures from the CI run of this commit's benches (`make test` on a clean clone, trapezoidal whole-circuit decks), schematic, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. "stopped" means that ngspice ended the run with "timestep too small" on an npn13G2 of the bandgap, the main open problem of this cut.
+Figures from the CI run (`.ci/run` on a clean clone) of commit 2c28af0, whose circuits and benches this commit keeps unchanged. They are schematic figures, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. "stopped" means that ngspice ended the run with "timestep too small" on an npn13G2 of the bandgap, the main open problem of this cut.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Figures from the CI run of this commit's benches (`make test` on a clean clone, 
 | Regulator phase margin, 10 uA / 1 mA | 45 deg | 68.0 / 67.4 | 70.7 / 70.3 | 64.8 / 63.7 | met |
 | Regulator phase margin, 0.1 mA (project) | 45 deg | 72.9 | 73.8 | 71.4 | met |
 | Bandgap amplifier phase margin | 45 deg | 77.6 | 76.6 | 78.6 | met |
-| Droop, 0.1 to 1 mA step | 150 mV | stopped at 7.3 us | see signoff | stopped at 2.3 us | open |
+| Droop, 0.1 to 1 mA step | 150 mV | 141.7 mV, void (servo stopped at 7.3 us) | see signoff's table | servo stopped at 2.3 us | open |
 | vreg noise, 100 Hz to 100 kHz (stretch, .noise estimate) | 150 uV | 184 uV | 172 uV | 197 uV | stretch, missed |
 | Gate stress, onset to end (project) | 3.3 V | 2.78 V | 2.71 V | stopped | open at fast_hot |
 | Recalibration after the dip (project) | 1 | 1 | 0 | stopped | open at the corners |
@@ -94,7 +94,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each finds its fixed carrier amplitude in a servo pre-run of its own (benches/servo.inc) and prints it as amp_v.
 
-Times are wall minutes of each run in the CI run of this commit, with eight runs sharing eight cores. The first system run at typical took 6.7 s of wall time for each carrier cycle (361 cycles, servo included), against the 2 to 4 s the plan assumed, so CI takes about 70 minutes rather than 30.
+Times are wall minutes of each run in that CI run, with eight runs sharing eight cores. The first system run at typical took 6.7 s of wall time for each carrier cycle (361 cycles, servo included), against the 2 to 4 s the plan assumed, so CI takes about 70 minutes rather than 30.
 
 | Bench | What it does | Rows | Minutes a run |
 |---|---|---|---|
