@@ -22,7 +22,7 @@ Figures from the CI run (`.ci/run` on a clean clone) of commit 2c28af0, whose ci
 | Whole circuit works (function_ok) | 1 | 1 | 0 (second search not frozen by 28 us) | stopped at 8.2 us | met at tt (function_typical), open at the corners |
 | Quiescent current, load excluded | 360 uA | 333 uA | | | met at tt; the logic's 15 uA is not simulated and not included |
 | Power-good after onset, 2.0 V, 10 uA | 15 us | 13.5 us | pg never rises (rail 1.17 V) | 8.0 us | open at slow_cold |
-| Largest vreg during start (project) | 1.32 V | 1.21 V | 0.00 V (no start) | 1.24 V | met |
+| Largest vreg during start (project) | 1.32 V | 1.21 V | not measured (no start) | 1.24 V | open at slow_cold |
 | Rectifier efficiency, 2.5 V, 1 mA | 70% | stopped | bench failed | stopped | open |
 | Better neighbour's gain | 1 point | stopped | bench failed | stopped | open |
 | vreg error, untrimmed, 12 conditions | 5% | 0.77% worst | 1.11% worst | 1.02% worst | met |
@@ -30,7 +30,7 @@ Figures from the CI run (`.ci/run` on a clean clone) of commit 2c28af0, whose ci
 | Regulator phase margin, 10 uA / 1 mA | 45 deg | 68.0 / 67.4 | 70.7 / 70.3 | 64.8 / 63.7 | met |
 | Regulator phase margin, 0.1 mA (project) | 45 deg | 72.9 | 73.8 | 71.4 | met |
 | Bandgap amplifier phase margin | 45 deg | 77.6 | 76.6 | 78.6 | met |
-| Droop, 0.1 to 1 mA step | 150 mV | 141.7 mV, void (servo stopped at 7.3 us) | see signoff's table | servo stopped at 2.3 us | open |
+| Droop, 0.1 to 1 mA step | 150 mV | 141.7 mV, void (servo stopped at 7.3 us) | 143.2 mV, pg low point 1.04 V, code 4 at the end | servo stopped at 2.3 us | open at tt and fast_hot |
 | vreg noise, 100 Hz to 100 kHz (stretch, .noise estimate) | 150 uV | 184 uV | 172 uV | 197 uV | stretch, missed |
 | Gate stress, onset to end (project) | 3.3 V | 2.78 V | 2.71 V | stopped | open at fast_hot |
 | Recalibration after the dip (project) | 1 | 1 | 0 | stopped | open at the corners |
