@@ -75,10 +75,17 @@ def main():
                               f".param amp={amplitude} code={other}")
             runs[other] = (deck, start(deck))
     neighbours = {}
-    for other, (deck, process) in runs.items():
-        finish(process, deck)
-        neighbours[other], _ = measure.efficiency_from_file(deck.parent / "waveform.txt", FORCED_START,
-                                                            CYCLES, RESERVOIR)
+    try:
+        for other, (deck, process) in runs.items():
+            finish(process, deck)
+            neighbours[other], _ = measure.efficiency_from_file(deck.parent / "waveform.txt",
+                                                                FORCED_START, CYCLES, RESERVOIR)
+    finally:
+        # a failed neighbour must not leave the other run going after the bench has exited
+        for _, process in runs.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     print(f"amp_v = {amplitude:.5f}")
     print(f"code_final = {code}")

@@ -24,8 +24,9 @@ step that will bring the missing test.
      - A vrect-domain supervisor makes en_hv from bias-valid and an undervoltage detector, and holds every
        level_up output low while vcore is absent, so the code is 0000 until the search starts.
      - startup bench from the zero state (largest vrect minus gate voltage of either switch before
-       bias-valid, code at the delay lines before pg); supervisor bench, including a run with the
-       shifter's nodes set the wrong way by .ic. The wrong-way run on the whole circuit is not built yet
+       bias-valid, code at the delay lines before pg); supervisor bench, which also carries a second
+       shifter whose nodes are set the wrong way by .ic, in the same transient on a rail already at
+       {vdd}. The wrong-way run on the whole circuit is not built yet
        (next step, with the corners).
    * - DR2
      - A passive start at the carrier that holds the running chip at 2.0 V leaves only 1.2 to 1.4 V of rail
