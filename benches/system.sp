@@ -56,6 +56,16 @@ echo "pg_us = $&pg_us"
 echo "done_us = $&done_us"
 echo "code_first = $&code_first"
 
+* rail under the first search: one carrier cycle at pg and at the freeze
+if t_done gt 0
+  let t_pg_cycle = t_pg + 100n
+  let t_done_cycle = t_done + 100n
+  meas tran vrect_pg avg v(vrect) from=$&t_pg to=$&t_pg_cycle
+  meas tran vrect_done avg v(vrect) from=$&t_done to=$&t_done_cycle
+  echo "vrect_at_pg_v = $&vrect_pg"
+  echo "vrect_at_freeze_v = $&vrect_done"
+end
+
 * carrier dip: pg falls, returns, and the search runs again
 let t_fall = -1
 let t_back = -1
@@ -74,6 +84,8 @@ echo "pg_back_after_dip_us = $&back_us"
 
 * the end: 20 measured cycles
 meas tran vreg_end avg v(vreg) from=26u to=28u
+meas tran vrect_end avg v(vrect) from=26u to=28u
+echo "vrect_end_v = $&vrect_end"
 meas tran pg_end find v(pg) at=28u
 meas tran done_end find v(done) at=28u
 meas tran e0 find v(code0) at=28u

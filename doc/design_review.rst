@@ -90,3 +90,65 @@ step that will bring the missing test.
      - The first system run at typical is timed, and the faults aim at short benches.
      - The first system run at typical took 6.7 s of wall time a carrier cycle with eight runs sharing
        eight cores (README bench table, design notes). The faults are not built yet (next steps).
+
+Later findings
+--------------
+
+A second review of the plan, by reading, found DR10 to DR13. Each was checked with the shortest run that
+shows it, where a run could.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - With the carrier set for a 3.3 V rail at 1 mA, a release to 10 uA lifts the rail by about 1 V, since
+       the link looks like a source of about 970 ohm, and every gate across the rail passes its 3.3 V
+       rating.
+     - high
+     - rail_clamp, an NMOS shunt under a low-gain stage of the divided rail against vbg, enabled by
+       ref_ok, draws under 1 uA below 3.2 V and sinks what the link delivers without letting the rail
+       pass 3.3 V.
+     - Not built yet, and listed in the open items. The clamp, its loop bench
+       (clamp_phase_margin) and a 1 mA to 10 uA release at 3.3 V with the gate stress as a pass
+       condition come with the corner step. No run was made here.
+   * - DR11
+     - The reference-valid detector compared vbg with one VBE, so its trip followed VBE and moved from
+       about 98% of vbg at -20 C to 81% at 85 C. A legal part with a low vbg never raises pg when cold.
+     - high
+     - A PTAT drop added to the detector's VBE keeps the trip near 90% of vbg over temperature.
+     - Still open, and listed. A detector of this kind (a separate delta-VBE cell, threshold at two
+       thirds of an independent VBE plus a PTAT drop) read 89.8% to 90.2% of vbg from -20 C to 85 C on
+       the reference bench at typical (signoff sim, schematic), and at least 85.4% over the mismatch
+       samples. With it in the chip the system bench's servo at typical stopped at 0.95 us on the
+       npn13G2 stop, which would void function_typical, so it is not in this cut. It comes with that
+       stop's fix, with the rows ref_threshold, ref_ok_mismatch and pg_mismatch.
+   * - DR12
+     - The start-up search runs while the rail is still moving towards its settled value, and the
+       comparators and delay lines run from that rail, so the frozen code can differ from the code found
+       on a settled rail.
+     - medium
+     - cal_logic waits a counted number of carrier cycles after pg before its first trial, or the benches
+       show the start-up code within one code of the held-rail code at every corner.
+     - Still open, and listed. The settle wait is not built, because a counted wait would push the
+       system run past its cycle budget before that bench is split. The system bench prints the rail at
+       pg, at the freeze and at its end (vrect_at_pg_v, vrect_at_freeze_v, vrect_end_v). One typical
+       run (signoff sim, schematic) read 2.31 V, 2.47 V and 2.35 V, so the first search ran on a rail
+       that rose by 0.16 V and then settled 0.12 V lower. It froze code 14.
+   * - DR13
+     - A rail ramp of 0.27 V/us starts the bias cell through its own capacitances, so the start-up bench
+       passes with a dead leaker, while a patch brought slowly to the coil gives no such current.
+     - medium
+     - None in the circuit unless a run shows it. The bias cell is released from its zero-current state
+       on a rail that is already steady.
+     - bias_start bench: a second bias cell on a steady rail starts from its zero-current state,
+       both gate lines set by .ic, and must raise bias_ok within 1 us (bias_startup). One run at each
+       corner (signoff sim, schematic) raised it 0.05 us (tt), 0.07 us (slow_cold) and 0.03 us (fast_hot)
+       after the release. With the leaker's device switched off in a local copy of the netlist (not
+       kept), neither the ramp nor the release started the cell at tt or slow_cold, so in this cell
+       the ramp does not hide a dead leaker. The circuit needed no change.

@@ -138,6 +138,27 @@ pg hysteresis too large
   than 100 mV of hysteresis and pg stayed high at fb 0.45 V. Fix: a 20/1 pair with a 52 um switched
   device, about 55 mV.
 
+Reference-valid threshold follows VBE
+  The detector compares a tap of the vbg string with one diode-connected VBE, so its threshold falls
+  with VBE, from about 98% of vbg at -20 C to 81% at 85 C by the design review's arithmetic (not
+  simulated). A part with a legal but low vbg would never raise ref_ok or pg when cold. A detector
+  whose threshold is two thirds of an independent VBE plus a PTAT drop, from a separate delta-VBE cell
+  with its own start-up, read 89.8% to 90.2% of vbg from -20 C to 85 C on the reference bench at
+  typical (signoff sim, schematic). In the chip, though, the system bench's servo at typical then
+  stopped at 0.95 us with "timestep too small" on the bandgap's npn13G2, a stop that Tool notes for
+  Outrect (ngspice) trace to the comparators' slow arm latch. Not fixed yet; the detector waits for
+  that stop's fix.
+
+Bias start-up hidden by the ramp
+  The start-up bench ramps the rail at 0.27 V/us, which drives current through the cell's capacitances
+  and starts it without the leaker. A second cell now starts from its zero-current state on a steady
+  rail. The first try set .ic on a whole supply on that rail, but the supply's operating point falls
+  back to a transient one, which drops .ic, and with uic the kit's MOS models solve their own charges
+  at the first step, so the cell began already running (its NMOS gate line at 0.56 V). Fix: the
+  released cell stands alone on its rail with its loads, where the operating point converges with the
+  .ic held. bias_ok rose 0.03 to 0.07 us after the release at the three corners (bias_start bench,
+  signoff sim, schematic).
+
 Regulator phase margin at 1 mA
   The larger pg_comp input pair loaded fb and the string-tap pole cut the margin at 1 mA to 52 degrees.
   Fix: a 0.5 pF feed-forward capacitor from vreg to fb, back to 67 degrees (regulator_ac bench).

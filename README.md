@@ -102,11 +102,11 @@ Times are wall minutes of each run in that CI run, with eight runs sharing eight
 | startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 15 to 23 |
 | droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | up to 31 |
 | efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 23 to 27 |
-| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, reference_start | 0.1 |
+| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 |
 | regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |
 | bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |
 | noise | .noise of vreg at 1 mA | noise_stretch | 0.4 |
-| bias_start | rail ramp from the zero-current state | bias_start | 0.1 |
+| bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.1 |
 | latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 2 |
 | trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1 |
 | supervisor | rail ramp up and down, shifters from the zero state and set the wrong way | shifter_held_low | 0.2 |
