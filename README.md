@@ -13,9 +13,9 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 ## Results
 
-This is the first whole-circuit cut: every leaf is a first-cut transistor schematic, the rectifier core is not drawn yet, and the Python model, the logic's own benches and flow, the datasheet and the planted faults come later. Every figure below is a schematic figure from one sign-off run, named below. Nothing here comes from the model or from an extracted layout yet. Rows that are not met are listed, with their reasons, in signoff/pending.
+This is the first whole-circuit cut: every leaf is a first-cut transistor schematic, the rectifier core is not drawn yet, and the rail clamp, the temperature-corrected reference-valid detector, the settle wait before the search, the Python model, the logic's own benches and flow, the datasheet and the planted faults come later. Every figure below is a schematic figure from one sign-off run, named below. Nothing here comes from the model or from an extracted layout yet. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-Figures from the CI run (`.ci/run` on a clean clone) of commit 2c28af0, whose circuits and benches this commit keeps unchanged. They are schematic figures, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. "stopped" means that ngspice ended the run with "timestep too small" on an npn13G2 of the bandgap, the main open problem of this cut.
+Figures from the CI run (`.ci/run` on a clean clone, empty HOME) of commit f3d5ab0, whose circuits and benches this commit keeps unchanged. It ended SIGNOFF OPEN after 54 minutes, and its circuit figures match those of the earlier cut 2c28af0. They are schematic figures, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. "stopped" means that ngspice ended the run with "timestep too small" on an npn13G2 of the bandgap, the main open problem of this cut.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -40,6 +40,10 @@ Figures from the CI run (`.ci/run` on a clean clone) of commit 2c28af0, whose ci
 | Trim range / largest step (project) | 6 ns / 0.5 ns | 6.18 / 0.49 | 7.14 / 0.56 | 5.45 / 0.43 | open at the corners |
 | Code held at 0000 before pg (project) | 0 | 0 | not measured | 0 | open at slow_cold |
 | Bias start, undervoltage rise | | 1.13 V | 1.26 V | 0.95 V | printed |
+| Bias cell released on a steady rail (bias_startup) | 1 | 1, bias_ok 0.05 us after release | 1, 0.07 us | 1, 0.03 us | met |
+| Bandgap, regulator and pg up from a rail step (bandgap_startup) | 1 | 1 | 1 | 1 | met |
+| Rail at pg, at the freeze and at the end | | 2.31, 2.47, 2.35 V | 2.27, 1.91, 1.91 V | stopped | printed (settle wait not built) |
+| Rail clamp phase margin | 45 deg | not built | | | open |
 | Search through the stdcell interface (cosim) | code 11 | 11, done 4.62 us | 11 | 11 | met |
 
 The signoff table of the same run (build/signoff/outrect/spec/table.md) holds every row with its worst case, including the mismatch samples.
@@ -94,15 +98,15 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each finds its fixed carrier amplitude in a servo pre-run of its own (benches/servo.inc) and prints it as amp_v.
 
-Times are wall minutes of each run in that CI run, with eight runs sharing eight cores. The first system run at typical took 6.7 s of wall time for each carrier cycle (361 cycles, servo included), against the 2 to 4 s the plan assumed, so CI takes about 70 minutes rather than 30.
+Times are wall minutes of each run in that CI run, with eight runs sharing eight cores. The system run at typical took 6.1 s of wall time for each carrier cycle (361 cycles, servo included; 6.7 s in the first CI run), against the 2 to 4 s the plan assumed, so CI takes about 55 minutes rather than 30.
 
 | Bench | What it does | Rows | Minutes a run |
 |---|---|---|---|
-| system | carrier onset from the zero state at 1 mA, start-up, search, a 4.5 us dip at 30% amplitude that drops pg, recovery and a second search, 20 measured cycles | function_typical, function, quiescent, gate_stress, recalibration | 40 |
-| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 15 to 23 |
-| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | up to 31 |
-| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 23 to 27 |
-| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 |
+| system | carrier onset from the zero state at 1 mA, start-up, search, a 4.5 us dip at 30% amplitude that drops pg, recovery and a second search, 20 measured cycles | function_typical, function, quiescent, gate_stress, recalibration | 35 to 37 (fast_hot stops at 18) |
+| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 13 to 22 |
+| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | up to 30 |
+| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 21 to 24 |
+| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 to 0.2 |
 | regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |
 | bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |
 | noise | .noise of vreg at 1 mA | noise_stretch | 0.4 |
