@@ -118,7 +118,7 @@ shows it, where a run could.
        (clamp_phase_margin) and a 1 mA to 10 uA release at 3.3 V with the gate stress as a pass
        condition come with the corner step. No run was made here.
    * - DR11
-     - The reference-valid detector compared vbg with one VBE, so its trip followed VBE and moved from
+     - The reference-valid detector compares vbg with one VBE, so its trip follows VBE and moves from
        about 98% of vbg at -20 C to 81% at 85 C. A legal part with a low vbg never raises pg when cold.
      - high
      - A PTAT drop added to the detector's VBE keeps the trip near 90% of vbg over temperature.

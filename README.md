@@ -98,21 +98,21 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each finds its fixed carrier amplitude in a servo pre-run of its own (benches/servo.inc) and prints it as amp_v.
 
-Times are wall minutes of each run in that CI run, with eight runs sharing eight cores. The system run at typical took 6.1 s of wall time for each carrier cycle (361 cycles, servo included; 6.7 s in the first CI run), against the 2 to 4 s the plan assumed, so CI takes about 55 minutes rather than 30.
+Times are wall minutes of each run in that CI run, with eight runs sharing eight cores, and the seconds a carrier cycle count the servo pre-run and only runs that reached their end. The system run at typical took 6.1 s of wall time for each carrier cycle (361 cycles, servo included; 6.7 s in the first CI run), against the 2 to 4 s the plan assumed, so CI takes about 55 minutes rather than 30.
 
-| Bench | What it does | Rows | Minutes a run |
-|---|---|---|---|
-| system | carrier onset from the zero state at 1 mA, start-up, search, a 4.5 us dip at 30% amplitude that drops pg, recovery and a second search, 20 measured cycles | function_typical, function, quiescent, gate_stress, recalibration | 35 to 37 (fast_hot stops at 18) |
-| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 13 to 22 |
-| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | up to 30 |
-| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 21 to 24 |
-| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 to 0.2 |
-| regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |
-| bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |
-| noise | .noise of vreg at 1 mA | noise_stretch | 0.4 |
-| bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.1 |
-| latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 2 |
-| trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1 |
-| supervisor | rail ramp up and down, shifters from the zero state and set the wrong way | shifter_held_low | 0.2 |
-| cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 0.5 |
-| rect_core | rectifier core alone, efficiency at a fixed code (design bench, no row) | | 11 |
+| Bench | What it does | Rows | Minutes a run | Seconds a carrier cycle |
+|---|---|---|---|---|
+| system | carrier onset from the zero state at 1 mA, start-up, search, a 4.5 us dip at 30% amplitude that drops pg, recovery and a second search, 20 measured cycles | function_typical, function, quiescent, gate_stress, recalibration | 35 to 37 (fast_hot stops at 18) | 5.8 to 6.1 (361 cycles) |
+| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 13 to 22 | 3.3 to 5.6 (241) |
+| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | up to 30 | 7.7 at slow_cold (231) |
+| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 21 to 24 | 7.2 to 7.6 (191, calibration run) |
+| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 to 0.2 |  |
+| regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |  |
+| bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |  |
+| noise | .noise of vreg at 1 mA | noise_stretch | 0.4 |  |
+| bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.1 |  |
+| latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 2 |  |
+| trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1 |  |
+| supervisor | rail ramp up and down, shifters from the zero state and set the wrong way | shifter_held_low | 0.2 |  |
+| cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 0.5 |  |
+| rect_core | rectifier core alone, efficiency at a fixed code (design bench, no row) | | 11 |  |
