@@ -144,20 +144,24 @@ Reference-valid threshold follows VBE
   simulated). A part with a legal but low vbg would never raise ref_ok or pg when cold. A detector
   whose threshold is two thirds of an independent VBE plus a PTAT drop, from a separate delta-VBE cell
   with its own start-up, read 89.8% to 90.2% of vbg from -20 C to 85 C on the reference bench at
-  typical (signoff sim, schematic). In the chip, though, the system bench's servo at typical then
+  typical (signoff sim, schematic). With it in the chip, though, the system bench's servo at typical
   stopped at 0.95 us with "timestep too small" on the bandgap's npn13G2, a stop that Tool notes for
-  Outrect (ngspice) trace to the comparators' slow arm latch. Not fixed yet; the detector waits for
-  that stop's fix.
+  Outrect (ngspice) trace to the comparators' slow arm latch. With the detector, vreg_mismatch also read
+  5.12% at tt and 5.37% at fast_hot against 4.09% before, with vbg's spread unchanged, which points to
+  shifted mismatch draws of the later devices (not tested). Not fixed yet; the detector waits for that
+  stop's fix.
 
-Bias start-up hidden by the ramp
-  The start-up bench ramps the rail at 0.27 V/us, which drives current through the cell's capacitances
-  and starts it without the leaker. A second cell now starts from its zero-current state on a steady
-  rail. The first try set .ic on a whole supply on that rail, but the supply's operating point falls
-  back to a transient one, which drops .ic, and with uic the kit's MOS models solve their own charges
-  at the first step, so the cell began already running (its NMOS gate line at 0.56 V). Fix: the
-  released cell stands alone on its rail with its loads, where the operating point converges with the
-  .ic held. bias_ok rose 0.03 to 0.07 us after the release at the three corners (bias_start bench,
-  signoff sim, schematic).
+Bias start-up shown only on a ramp
+  The start-up bench ramps the rail at 0.27 V/us, which can drive current through the cell's
+  capacitances and start it without the leaker, so start-up on a steady rail was not shown. A second
+  cell now starts from its zero-current state on a steady rail. The first try set .ic on a whole supply
+  on that rail, but the supply's operating point falls back to a transient one, which drops .ic, and
+  with uic the kit's MOS models solve their own charges at the first step, so the cell began already
+  running (its NMOS gate line at 0.56 V at slow_cold, signoff sim). Fix: the released cell stands alone
+  on its rail with its loads, where the operating point converges with the .ic held. bias_ok rose 0.03
+  to 0.07 us after the release at the three corners (bias_start bench, signoff sim, schematic). With the
+  leaker's device switched off in a local copy of the netlist, neither the ramp nor the release started
+  the cell at tt or slow_cold.
 
 Regulator phase margin at 1 mA
   The larger pg_comp input pair loaded fb and the string-tap pole cut the margin at 1 mA to 52 degrees.

@@ -19,7 +19,7 @@ Figures from the CI run (`.ci/run` on a clean clone, empty HOME) of commit f3d5a
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Whole circuit works (function_ok) | 1 | 1 | 0 (second search not frozen by 28 us) | stopped at 8.2 us | met at tt (function_typical), open at the corners |
+| Whole circuit works (function_ok) | 1 | 1 | 0 (the dip cuts the first search) | stopped at 8.2 us | met at tt (function_typical), open at the corners |
 | Quiescent current, load excluded | 360 uA | 333 uA | | | met at tt; the logic's 15 uA is not simulated and not included |
 | Power-good after onset, 2.0 V, 10 uA | 15 us | 13.5 us | pg never rises (rail 1.17 V) | 8.0 us | open at slow_cold |
 | Largest vreg during start (project) | 1.32 V | 1.21 V | not measured (no start) | 1.24 V | open at slow_cold |
@@ -30,11 +30,11 @@ Figures from the CI run (`.ci/run` on a clean clone, empty HOME) of commit f3d5a
 | Regulator phase margin, 10 uA / 1 mA | 45 deg | 68.0 / 67.4 | 70.7 / 70.3 | 64.8 / 63.7 | met |
 | Regulator phase margin, 0.1 mA (project) | 45 deg | 72.9 | 73.8 | 71.4 | met |
 | Bandgap amplifier phase margin | 45 deg | 77.6 | 76.6 | 78.6 | met |
-| Droop, 0.1 to 1 mA step | 150 mV | 141.7 mV, void (servo stopped at 7.3 us) | 143.2 mV, pg low point 1.04 V, code 4 at the end | servo stopped at 2.3 us | open at tt and fast_hot |
+| Droop, 0.1 to 1 mA step | 150 mV | void (servo stopped at 7.3 us) | 143.2 mV, pg low point 1.04 V, code 4 at the end | servo stopped at 2.3 us | open at tt and fast_hot |
 | vreg noise, 100 Hz to 100 kHz (stretch, .noise estimate) | 150 uV | 184 uV | 172 uV | 197 uV | stretch, missed |
 | Gate stress, onset to end (project) | 3.3 V | 2.78 V | 2.71 V | stopped | open at fast_hot |
 | Recalibration after the dip (project) | 1 | 1 | 0 | stopped | open at the corners |
-| Frozen code, first and after the dip | | 14, 15 | 4, 4 | | printed |
+| Frozen code, first and after the dip | | 14, 15 | none (cut by the dip), 4 | | printed |
 | Turn-off error of the frozen code | | -0.16 ns | 0.27 ns | | printed |
 | Latch boundary against the zero crossing (project) | 0.25 ns | -0.14 ns | -0.45 ns | +1.55 ns | open at the corners |
 | Trim range / largest step (project) | 6 ns / 0.5 ns | 6.18 / 0.49 | 7.14 / 0.56 | 5.45 / 0.43 | open at the corners |
@@ -42,7 +42,7 @@ Figures from the CI run (`.ci/run` on a clean clone, empty HOME) of commit f3d5a
 | Bias start, undervoltage rise | | 1.13 V | 1.26 V | 0.95 V | printed |
 | Bias cell released on a steady rail (bias_startup) | 1 | 1, bias_ok 0.05 us after release | 1, 0.07 us | 1, 0.03 us | met |
 | Bandgap, regulator and pg up from a rail step (bandgap_startup) | 1 | 1 | 1 | 1 | met |
-| Rail at pg, at the freeze and at the end | | 2.31, 2.47, 2.35 V | 2.27, 1.91, 1.91 V | stopped | printed (settle wait not built) |
+| Rail at pg, at the freeze and at the end | | 2.31, 2.47, 2.35 V | 2.27 V at pg, 1.91 V at the only freeze (after the dip), 1.91 V | stopped | printed (settle wait not built) |
 | Rail clamp phase margin | 45 deg | not built | | | open |
 | Search through the stdcell interface (cosim) | code 11 | 11, done 4.62 us | 11 | 11 | met |
 
