@@ -33,6 +33,14 @@ xbias vbn vbn 0 0 sg13_hv_nmos w=4u l=2u
 xbridge ac1 ac2 vrect 0 gp1 gp2 rect_bridge
 xlatch ac1 vrect vrect 0 vbn gp1 early_hv rect_latch
 
+* The sample node and the two auto-zeroed amplifier inputs have no DC path while the switch
+* is off, and the output stages are bistable, so the operating point is solved with the
+* floating nodes held (top at the rail, amplifier inputs near their auto-zero level) and
+* the bistable nodes started in one state. The first conduction phase auto-zeroes them.
+.ic v(xlatch.top)={vdd} v(xlatch.a1)=0.8 v(xlatch.a2)=0.8
+.nodeset v(ac1)=0 v(ac2)=0 v(xbridge.gn1)=0 v(xbridge.gn2)=0
+.nodeset v(xlatch.m)=0 v(xlatch.mb)={vdd} v(xlatch.sl)={vdd} v(xlatch.sb)=0
+
 .control
 set num_threads=1
 save v(ac1) v(vrect) v(gp1) v(early_hv) i(vtank) i(vtune)
@@ -56,6 +64,12 @@ let store[1] = t_fall - t_rise - floor((t_fall - t_rise) / period) * period
 setplot const
 let t_on = store[0] + 300n
 let w_late = store[1] + 4n
+
+* The active runs end 60 ns after their third turn-on, so the last turn-off of side A is the
+* one whose zero crossing is measured, and its decision is read 55 ns after that turn-on,
+* when ac1 has fallen and the latch has passed it to early_hv.
+let t_end = t_on + 260n
+let t_read = t_on + 255n
 
 * Active run with a late turn-off to centre the search. Each swept run then takes its own
 * zero crossing from the switch current extrapolated over the 2 ns before turn-off, because
@@ -109,7 +123,6 @@ while n lt 8
   let early_end = -1
   meas tran t_off when v(gp1)=half rise=last
   meas tran t_turn_on when v(gp1)=half fall=last
-  let t_read = t_turn_on + 5n
   meas tran early_end find v(early_hv) at=$&t_read
   let i_switch = i(vtank) - i(vtune)
   let t_fit1 = t_off - 2n

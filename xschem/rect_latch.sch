@@ -30,16 +30,16 @@ C {lab_pin.sym} 1280 300 0 0 {name=l16 lab=vctl}
 T {logic, L for rail} 1300 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 300 0 0 {name=MN3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 270 0 0 {name=l17 lab=d1}
-C {lab_pin.sym} 1660 300 0 0 {name=l18 lab=t1}
+C {lab_pin.sym} 1660 300 0 0 {name=l18 lab=tn}
 C {lab_pin.sym} 1700 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1700 300 0 0 {name=l20 lab=vss}
-T {sample delay stage} 1720 240 0 0 0.2 0.2 {}
+T {sample delay from tn} 1720 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MP3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l21 lab=vctl}
-C {lab_pin.sym} 2080 300 0 0 {name=l22 lab=t1}
+C {lab_pin.sym} 2080 300 0 0 {name=l22 lab=tn}
 C {lab_pin.sym} 2120 330 0 0 {name=l23 lab=d1}
 C {lab_pin.sym} 2120 300 0 0 {name=l24 lab=vctl}
-T {sample delay stage} 2140 240 0 0 0.2 0.2 {}
+T {sample delay from tn} 2140 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 300 0 0 {name=MN4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 270 0 0 {name=l25 lab=d2}
 C {lab_pin.sym} 2500 300 0 0 {name=l26 lab=d1}
@@ -52,27 +52,15 @@ C {lab_pin.sym} 2920 300 0 0 {name=l30 lab=d1}
 C {lab_pin.sym} 2960 330 0 0 {name=l31 lab=d2}
 C {lab_pin.sym} 2960 300 0 0 {name=l32 lab=vctl}
 T {sample delay stage} 2980 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 620 0 0 {name=MN5 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 590 0 0 {name=l33 lab=d3}
-C {lab_pin.sym} -20 620 0 0 {name=l34 lab=d2}
-C {lab_pin.sym} 20 650 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 20 620 0 0 {name=l36 lab=vss}
-T {sample delay stage} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 620 0 0 {name=MP5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 590 0 0 {name=l37 lab=vctl}
-C {lab_pin.sym} 400 620 0 0 {name=l38 lab=d2}
-C {lab_pin.sym} 440 650 0 0 {name=l39 lab=d3}
-C {lab_pin.sym} 440 620 0 0 {name=l40 lab=vctl}
-T {sample delay stage} 460 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 620 0 0 {name=MN6 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 590 0 0 {name=l41 lab=ts}
-C {lab_pin.sym} 820 620 0 0 {name=l42 lab=d3}
+C {lab_pin.sym} 820 620 0 0 {name=l42 lab=d2}
 C {lab_pin.sym} 860 650 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 860 620 0 0 {name=l44 lab=vss}
 T {sample delay stage} 880 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 620 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 590 0 0 {name=l45 lab=vctl}
-C {lab_pin.sym} 1240 620 0 0 {name=l46 lab=d3}
+C {lab_pin.sym} 1240 620 0 0 {name=l46 lab=d2}
 C {lab_pin.sym} 1280 650 0 0 {name=l47 lab=ts}
 C {lab_pin.sym} 1280 620 0 0 {name=l48 lab=vctl}
 T {sample delay stage} 1300 560 0 0 0.2 0.2 {}
@@ -126,10 +114,10 @@ C {lab_pin.sym} 1280 940 0 0 {name=l80 lab=vctl}
 T {logic, L for rail} 1300 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 940 0 0 {name=MN11 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 910 0 0 {name=l81 lab=acg}
-C {lab_pin.sym} 1660 940 0 0 {name=l82 lab=refg}
+C {lab_pin.sym} 1660 940 0 0 {name=l82 lab=t1}
 C {lab_pin.sym} 1700 970 0 0 {name=l83 lab=nd2}
 C {lab_pin.sym} 1700 940 0 0 {name=l84 lab=vss}
-T {logic, L for rail} 1720 880 0 0 0.2 0.2 {}
+T {window opens on t1} 1720 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 940 0 0 {name=MN12 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 910 0 0 {name=l85 lab=nd2}
 C {lab_pin.sym} 2080 940 0 0 {name=l86 lab=tsn}
@@ -138,10 +126,10 @@ C {lab_pin.sym} 2120 940 0 0 {name=l88 lab=vss}
 T {logic, L for rail} 2140 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 940 0 0 {name=MP11 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 910 0 0 {name=l89 lab=vctl}
-C {lab_pin.sym} 2500 940 0 0 {name=l90 lab=refg}
+C {lab_pin.sym} 2500 940 0 0 {name=l90 lab=t1}
 C {lab_pin.sym} 2540 970 0 0 {name=l91 lab=acg}
 C {lab_pin.sym} 2540 940 0 0 {name=l92 lab=vctl}
-T {logic, L for rail} 2560 880 0 0 0.2 0.2 {}
+T {window opens on t1} 2560 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2940 940 0 0 {name=MP12 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 910 0 0 {name=l93 lab=vctl}
 C {lab_pin.sym} 2920 940 0 0 {name=l94 lab=tsn}
@@ -172,12 +160,12 @@ C {lab_pin.sym} 1240 1260 0 0 {name=l110 lab=acg}
 C {lab_pin.sym} 1280 1290 0 0 {name=l111 lab=acgn}
 C {lab_pin.sym} 1280 1260 0 0 {name=l112 lab=vctl}
 T {logic, L for rail} 1300 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1260 0 0 {name=MP16 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1260 0 0 {name=MP16 l=0.5u w=0.33u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1230 0 0 {name=l113 lab=top}
 C {lab_pin.sym} 1660 1260 0 0 {name=l114 lab=acgn}
 C {lab_pin.sym} 1700 1290 0 0 {name=l115 lab=top}
 C {lab_pin.sym} 1700 1260 0 0 {name=l116 lab=vrect}
-T {dummy, cancels most injection} 1720 1200 0 0 0.2 0.2 {}
+T {dummy, sized to cancel injection} 1720 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1260 0 0 {name=C1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1230 0 0 {name=l117 lab=top}
 C {lab_pin.sym} 2100 1290 0 0 {name=l118 lab=a1}
@@ -208,10 +196,10 @@ C {lab_pin.sym} 440 1580 0 0 {name=l134 lab=vctl}
 T {2.5 uA load} 460 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1580 0 0 {name=MN16 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1550 0 0 {name=l135 lab=a1}
-C {lab_pin.sym} 820 1580 0 0 {name=l136 lab=fb}
+C {lab_pin.sym} 820 1580 0 0 {name=l136 lab=tn}
 C {lab_pin.sym} 860 1610 0 0 {name=l137 lab=o1}
 C {lab_pin.sym} 860 1580 0 0 {name=l138 lab=vss}
-T {minimum, low injection} 880 1520 0 0 0.2 0.2 {}
+T {opens first, on tn, minimum} 880 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 1580 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1550 0 0 {name=l139 lab=o1}
 C {lab_pin.sym} 1260 1610 0 0 {name=l140 lab=a2}
@@ -233,7 +221,7 @@ C {lab_pin.sym} 2540 1550 0 0 {name=l149 lab=a2}
 C {lab_pin.sym} 2500 1580 0 0 {name=l150 lab=fb}
 C {lab_pin.sym} 2540 1610 0 0 {name=l151 lab=o2}
 C {lab_pin.sym} 2540 1580 0 0 {name=l152 lab=vss}
-T {minimum, low injection} 2560 1520 0 0 0.2 0.2 {}
+T {opens second, on fb, minimum} 2560 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1580 0 0 {name=MN19 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 1550 0 0 {name=l153 lab=o3}
 C {lab_pin.sym} 2920 1580 0 0 {name=l154 lab=o2}
@@ -368,6 +356,9 @@ C {sg13g2_pr/cap_cpara.sym} 2100 2540 0 0 {name=CW2 model=cparasitic C=10f spice
 C {lab_pin.sym} 2100 2510 0 0 {name=l239 lab=top}
 C {lab_pin.sym} 2100 2570 0 0 {name=l240 lab=vss}
 T {wire estimate} 2140 2480 0 0 0.2 0.2 {}
+T {The window opens on t1 and closes three gates later. MN16 opens on tn and MN18 on fb
+before top moves, so no auto-zero switch is closed while the sample arrives. The dummy
+MP16 trims the boundary hard: at fast_hot 0.30 um gave +0.33 ns and 0.35 um +0.10 ns.} 0 2860 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=ac}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vrect}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=vctl}
