@@ -25,15 +25,32 @@ set num_threads=1
 
 * Newton, gmin and source stepping all fail on the closed regulator loop, and the
 * default 10 us pseudo-transient stops before the 400 pF output settles. The operating
-* point is therefore a 300 us pseudo-transient from the zero state. At slow_cold the
-* npn array stalls it with 100 ns steps, so this deck takes 50 ns.
+* point is therefore a 300 us pseudo-transient from the zero state, checked below. At
+* slow_cold the npn array stalls it with 100 ns steps, so this deck takes 50 ns.
 optran 0 0 0 50n 300u 0
-save v(bg_out) v(bg_drive) v(vbg) i(vinj)
+save v(bg_out) v(bg_drive) v(vbg) i(vinj) v(vreg) v(gate) v(ota_out) v(vbn) v(ref_ok)
 
 * a pseudo-transient that stopped early leaves vbg off its mark
 op
 let vbg_op = op1.v(vbg)
 let settled = (vbg_op gt 1.0) & (vbg_op lt 1.15)
+
+* The pseudo-transient's end point must be a steady state: a transient started from it
+* may not move any state node by more than 0.1 mV in 20 us.
+tran 10n 20u
+let drift = 0
+foreach node vbg bg_drive bg_out vreg gate ota_out vbn ref_ok
+  let d = vecmax(abs(v($node) - v($node)[0]))
+  if d gt drift
+    let drift = d
+  end
+end
+let drift_mv = drift*1e3
+echo "op_drift_mv = $&drift_mv"
+set op_steady = 0
+if drift lt 1e-4
+  set op_steady = 1
+end
 
 * Tian: voltage run, then current run
 alter vinj acmag=1
@@ -52,7 +69,7 @@ let loop_re = real(loop)
 
 let f_unity = -1
 let deg_unity = -1000
-if op1.settled
+if op1.settled & $op_steady
   meas ac f_unity when loop_db=0 fall=1
 end
 meas ac deg_unity find loop_deg when loop_db=0 fall=1

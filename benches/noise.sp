@@ -30,16 +30,33 @@ set num_threads=1
 
 * Newton, gmin and source stepping all fail on the closed regulator loop, and the
 * default 10 us pseudo-transient stops before the 400 pF output settles. The operating
-* point is therefore a 300 us pseudo-transient from the zero state.
+* point is therefore a 300 us pseudo-transient from the zero state, checked below.
 optran 0 0 0 100n 300u 0
 op
 let vreg_op = op1.v(vreg)
 let settled = (vreg_op gt 1.1) & (vreg_op lt 1.3)
 
+* The pseudo-transient's end point must be a steady state: a transient started from it
+* may not move any state node by more than 0.1 mV in 20 us.
+tran 10n 20u
+let drift = 0
+foreach node vreg fb gate ota_out vbg bg_drive vbn ref_ok
+  let d = vecmax(abs(v($node) - v($node)[0]))
+  if d gt drift
+    let drift = d
+  end
+end
+let drift_mv = drift*1e3
+echo "op_drift_mv = $&drift_mv"
+set op_steady = 0
+if drift lt 1e-4
+  set op_steady = 1
+end
+
 let vreg_total = -1
 noise v(vreg) vsrc dec 20 100 100k
 let vreg_total = noise2.onoise_total
-if op1.settled & (vreg_total gt 0)
+if op1.settled & $op_steady & (vreg_total gt 0)
   let vreg_uv = vreg_total*1e6
   echo "vreg_noise_uvrms = $&vreg_uv"
 end

@@ -1,6 +1,7 @@
 * Outrect supply from a rail step: vreg, taps, bandgap and power-good
 
 .include $ROOT/spice/supply.spice
+.include $ROOT/build/spice/rail_clamp.spice
 
 * rail step through the source impedance
 vsrc src 0 pwl(0 0 1u {vdd})
@@ -17,7 +18,7 @@ iload load 0 pwl(0 0 12u 0 13u {iload})
 
 .control
 set num_threads=1
-save v(vrect) v(vreg) v(v0p4) v(v0p2) v(pg) v(xsupply.vbg) i(vsrc) i(vmeter)
+save v(vrect) v(vreg) v(v0p4) v(v0p2) v(pg) v(xsupply.vbg) v(xsupply.ref_ok) v(xsupply.xbgcore.thr) v(xsupply.xbgcore.tok) i(vsrc) i(vmeter)
 tran 10n 30u
 
 * a failed meas keeps its old value, so each starts out of range
@@ -30,6 +31,9 @@ let isrc_end = 1
 let il_end = 1
 let vreg_peak = -1
 let t_pg = -1
+let ok_end = -100
+let thr_end = -1
+let tok_end = -1
 meas tran vreg_end avg v(vreg) from=28u to=30u
 meas tran v0p4_end avg v(v0p4) from=28u to=30u
 meas tran v0p2_end avg v(v0p2) from=28u to=30u
@@ -40,6 +44,12 @@ meas tran il_end avg i(vmeter) from=28u to=30u
 meas tran vreg_peak max v(vreg) from=0 to=12u
 let pghalf = v(pg) - 0.5*v(vreg)
 meas tran t_pg when pghalf=0 rise=1
+
+* ref_ok and the detector's own threshold, settled
+let okhalf = v(xsupply.ref_ok) - 0.5*v(vrect)
+meas tran ok_end find okhalf at=29.9u
+meas tran thr_end avg v(xsupply.xbgcore.thr) from=28u to=30u
+meas tran tok_end avg v(xsupply.xbgcore.tok) from=28u to=30u
 
 if vreg_end gt 0
   let error = 100*abs(vreg_end - 1.2)/1.2
@@ -65,6 +75,17 @@ if isrc_end lt 0
 end
 if vreg_peak gt 0
   echo "vreg_max_v = $&vreg_peak"
+end
+if ok_end gt -10
+  let ok_high = ok_end gt 0
+  echo "ref_ok = $&ok_high"
+end
+
+* The threshold is read from the settled detector, without the pair's offset, because on a rail
+* step vbg has settled before the detector's own cell runs and the first rise says little.
+if (thr_end gt 0) & (tok_end gt 0)
+  let threshold = 100*thr_end/tok_end
+  echo "ref_threshold_pct = $&threshold"
 end
 if t_pg gt 0
   let t_pg_us = t_pg*1e6

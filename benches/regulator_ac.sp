@@ -24,16 +24,34 @@ iload vreg 0 {iload}
 .control
 set num_threads=1
 
-* Newton, gmin and source stepping all fail on the closed regulator loop, and the
+* Newton, gmin and source stepping all fail on the closed regulator loop (a singular
+* matrix inside the rppd model even from nodesets near the running state), and the
 * default 10 us pseudo-transient stops before the 400 pF output settles. The operating
-* point is therefore a 300 us pseudo-transient from the zero state.
+* point is therefore a 300 us pseudo-transient from the zero state, checked below.
 optran 0 0 0 100n 300u 0
-save v(fb) v(fb_ota) v(vreg) i(vinj)
+save v(fb) v(fb_ota) v(vreg) i(vinj) v(gate) v(ota_out) v(vbg) v(bg_drive) v(vbn) v(ref_ok)
 
 * a pseudo-transient that stopped early leaves vreg off its mark
 op
 let vreg_op = op1.v(vreg)
 let settled = (vreg_op gt 1.1) & (vreg_op lt 1.3)
+
+* The pseudo-transient's end point must be a steady state: a transient started from it
+* may not move any state node by more than 0.1 mV in 20 us.
+tran 10n 20u
+let drift = 0
+foreach node vreg fb gate ota_out vbg bg_drive vbn ref_ok
+  let d = vecmax(abs(v($node) - v($node)[0]))
+  if d gt drift
+    let drift = d
+  end
+end
+let drift_mv = drift*1e3
+echo "op_drift_mv = $&drift_mv"
+set op_steady = 0
+if drift lt 1e-4
+  set op_steady = 1
+end
 
 * Tian: voltage run, then current run
 alter vinj acmag=1
@@ -52,7 +70,7 @@ let loop_re = real(loop)
 
 let f_unity = -1
 let deg_unity = -1000
-if op1.settled
+if op1.settled & $op_steady
   meas ac f_unity when loop_db=0 fall=1
 end
 meas ac deg_unity find loop_deg when loop_db=0 fall=1

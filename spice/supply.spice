@@ -18,4 +18,7 @@ xpower gate sense vrect vss vreg fb v0p4 v0p2 reg_power
 xpgcomp fb vpg ref_ok vrect vss vbn pg_hv pg_comp
 xpgshift pg_hv vcore vss pg level_down
 
+* rail clamp, last so that the other blocks keep their mismatch draws
+xclamp vrect vss vbn vbg ref_ok rail_clamp
+
 .ends supply

@@ -24,7 +24,7 @@ C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vrect}
 T {tail 2.5 uA} 680 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=fb}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=fbf}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=d1}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=tail}
 T {weak inversion, 0.55 V input} 1000 -90 0 0 0.2 0.2 {}
@@ -122,6 +122,26 @@ C {sg13g2_pr/cap_cpara.sym} 960 640 0 0 {name=C1 model=cparasitic C=50f spicepre
 C {lab_pin.sym} 960 610 0 0 {name=l77 lab=pg_hv}
 C {lab_pin.sym} 960 670 0 1 {name=l78 lab=vss}
 T {wire load estimate} 1000 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 960 0 0 {name=RF1 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 930 0 0 {name=l79 lab=fb}
+C {lab_pin.sym} 0 990 0 1 {name=l80 lab=f1}
+T {deglitch, 1 MOhm, light load on fb} 40 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 320 960 0 0 {name=RF2 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 930 0 0 {name=l81 lab=f1}
+C {lab_pin.sym} 320 990 0 1 {name=l82 lab=f2}
+T {deglitch} 360 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 640 960 0 0 {name=RF3 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 930 0 0 {name=l83 lab=f2}
+C {lab_pin.sym} 640 990 0 1 {name=l84 lab=f3}
+T {deglitch} 680 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 960 960 0 0 {name=RF4 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 930 0 0 {name=l85 lab=f3}
+C {lab_pin.sym} 960 990 0 1 {name=l86 lab=fbf}
+T {deglitch} 1000 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 960 0 0 {name=CF model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 930 0 0 {name=l87 lab=fbf}
+C {lab_pin.sym} 1280 990 0 1 {name=l88 lab=vss}
+T {0.2 pF, with the M4 gate 0.3 us} 1320 870 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=fb}
 C {ipin.sym} -400 20 0 0 {name=p2 lab=vpg}
 C {ipin.sym} -400 40 0 0 {name=p3 lab=ref_ok}
