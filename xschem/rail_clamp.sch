@@ -36,13 +36,12 @@ C {sg13g2_pr/rhigh.sym} -800 -210 0 0 {name=R16 w=0.5e-6 l=1480e-6 model=rhigh b
 C {sg13g2_pr/cap_cmim.sym} -700 -150 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -740 -300 0 0 {name=M15 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -720 -300 0 1 {name=l1 lab=vrect}
-C {sg13g2_pr/rhigh.sym} -720 -225 0 0 {name=R18 w=0.5e-6 l=1480e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -780 -300 0 0 {name=l2 lab=ref_ok}
 C {lab_pin.sym} -700 -180 0 1 {name=l3 lab=vbgf}
 T {12 MOhm, 0.5 pF: 27 kHz, so the bandgap} -680 -450 0 0 0.2 0.2 {}
 T {supply response stays out of the loop} -680 -430 0 0 0.2 0.2 {}
 T {precharge while ref_ok is low,} -690 -300 0 0 0.2 0.2 {}
-T {through R18 so that vbg sees} -690 -280 0 0 0.2 0.2 {}
+T {weak so that vbg sees} -690 -280 0 0 0.2 0.2 {}
 T {the cap only lightly} -690 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -540 -20 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -520 -20 0 1 {name=l4 lab=vss}
@@ -104,8 +103,7 @@ N -1000 -20 -560 -20 {}
 N -900 -420 -800 -420 {}
 N -800 -420 -720 -420 {}
 N -720 -420 -720 -330 {}
-N -720 -270 -720 -255 {}
-N -720 -195 -720 -180 {}
+N -720 -270 -720 -180 {}
 N -800 -180 -720 -180 {}
 N -720 -180 -700 -180 {}
 N -700 -120 -700 500 {}
