@@ -34,36 +34,45 @@ C {sg13g2_pr/rhigh.sym} -800 -330 0 0 {name=R14 w=0.5e-6 l=1480e-6 model=rhigh b
 C {sg13g2_pr/rhigh.sym} -800 -270 0 0 {name=R15 w=0.5e-6 l=1480e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} -800 -210 0 0 {name=R16 w=0.5e-6 l=1480e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -700 -150 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -740 -300 0 0 {name=M15 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -720 -300 0 1 {name=l1 lab=vrect}
-C {lab_pin.sym} -780 -300 0 0 {name=l2 lab=ref_ok}
-C {lab_pin.sym} -700 -180 0 1 {name=l3 lab=vbgf}
+C {sg13g2_pr/sg13_hv_nmos.sym} -740 -300 0 0 {name=M15 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 -300 0 1 {name=l1 lab=vss}
+C {lab_pin.sym} -780 -300 0 0 {name=l2 lab=okb}
+C {sg13g2_pr/sg13_hv_pmos.sym} -640 330 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 330 0 1 {name=l3 lab=vrect}
+C {sg13g2_pr/sg13_hv_nmos.sym} -640 430 0 0 {name=M17 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -620 430 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -680 380 0 0 {name=l5 lab=ref_ok}
+C {lab_pin.sym} -580 380 0 1 {name=l6 lab=okb}
+C {lab_pin.sym} -620 280 0 1 {name=l7 lab=vrect}
+C {lab_pin.sym} -620 480 0 1 {name=l8 lab=vss}
+T {okb, gate at rail} -560 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} -700 -180 0 1 {name=l9 lab=vbgf}
 T {12 MOhm, 0.5 pF: 27 kHz, so the bandgap} -680 -450 0 0 0.2 0.2 {}
 T {supply response stays out of the loop} -680 -430 0 0 0.2 0.2 {}
-T {precharge while ref_ok is low,} -690 -300 0 0 0.2 0.2 {}
-T {weak so that vbg sees} -690 -280 0 0 0.2 0.2 {}
-T {the cap only lightly} -690 -260 0 0 0.2 0.2 {}
+T {NMOS pass precharges vbgf} -690 -300 0 0 0.2 0.2 {}
+T {while ref_ok is low; a PMOS} -690 -280 0 0 0.2 0.2 {}
+T {has only vbg of drive there} -690 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -540 -20 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -520 -20 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -520 -20 0 1 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -20 0 1 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -420 -20 0 0 {name=l5 lab=vss}
-C {lab_pin.sym} -340 -20 0 1 {name=l6 lab=vbgf}
+C {lab_pin.sym} -420 -20 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -340 -20 0 1 {name=l12 lab=vbgf}
 C {sg13g2_pr/sg13_hv_nmos.sym} -490 100 0 0 {name=M3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -470 100 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -470 100 0 1 {name=l13 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -490 200 0 0 {name=M4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -470 200 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} -470 200 0 1 {name=l14 lab=vss}
 T {pair, weak inversion} -640 -60 0 0 0.2 0.2 {}
 T {off until ref_ok} -470 80 0 0 0.2 0.2 {}
 T {0.3 uA, all it draws idle} -470 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -200 0 1 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -420 -200 0 0 {name=l9 lab=vrect}
+C {lab_pin.sym} -420 -200 0 0 {name=l15 lab=vrect}
 C {sg13g2_pr/sg13_hv_pmos.sym} -540 -200 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -520 -200 0 1 {name=l10 lab=vrect}
+C {lab_pin.sym} -520 -200 0 1 {name=l16 lab=vrect}
 T {a takes I1 - I2} -640 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -240 -200 0 1 {name=M7 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -260 -200 0 0 {name=l11 lab=vrect}
+C {lab_pin.sym} -260 -200 0 0 {name=l17 lab=vrect}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -200 0 0 {name=M8 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -200 0 1 {name=l12 lab=vrect}
+C {lab_pin.sym} -80 -200 0 1 {name=l18 lab=vrect}
 C {lab_wire.sym} -400 -110 0 0 {name=l901 lab=a}
 C {lab_wire.sym} -495 40 0 0 {name=l903 lab=tail}
 C {lab_wire.sym} -470 150 0 0 {name=l904 lab=tb}
@@ -71,21 +80,21 @@ C {lab_wire.sym} -420 -100 0 0 {name=l905 lab=d2}
 C {lab_wire.sym} -80 -50 0 0 {name=l906 lab=b}
 C {lab_wire.sym} 120 -50 0 0 {name=l907 lab=c}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 100 0 1 {name=M9 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 100 0 0 {name=l13 lab=vss}
+C {lab_pin.sym} -80 100 0 0 {name=l19 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=M10 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 100 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 120 100 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -200 0 1 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -200 0 0 {name=l15 lab=vrect}
+C {lab_pin.sym} 120 -200 0 0 {name=l21 lab=vrect}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=M12 l=0.5u w=9u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=vrect}
+C {lab_pin.sym} 320 -200 0 1 {name=l22 lab=vrect}
 T {gain 6 x 8 x 9 = 432,} -300 -330 0 0 0.2 0.2 {}
 T {each node fast at 0.1 uA} -300 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 1 {name=M13 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 100 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 320 100 0 0 {name=l23 lab=vss}
 C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=R17 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 100 0 0 {name=M14 l=0.6u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 100 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 600 100 0 1 {name=l24 lab=vss}
 C {lab_wire.sym} 400 100 0 0 {name=l902 lab=gate}
 T {M13 sets 1/200 of the shunt,} 360 30 0 0 0.2 0.2 {}
 T {R17 holds the gate pole up} 360 50 0 0 0.2 0.2 {}
@@ -108,6 +117,14 @@ N -800 -180 -720 -180 {}
 N -720 -180 -700 -180 {}
 N -700 -120 -700 500 {}
 N -760 -300 -780 -300 {}
+N -620 360 -620 380 {}
+N -620 380 -620 400 {}
+N -660 330 -660 380 {}
+N -660 380 -660 430 {}
+N -660 380 -680 380 {}
+N -620 380 -580 380 {}
+N -620 300 -620 280 {}
+N -620 460 -620 480 {}
 N -380 -20 -340 -20 {}
 N -520 10 -520 40 {}
 N -520 40 -470 40 {}
