@@ -57,7 +57,8 @@ xlatch ac1 vrect vctl 0 vbn gp1 early_hv rect_latch
 set num_threads=1
 save v(ac1) v(ac2) v(vrect) v(nres) v(gp1) v(gp2) v(early_hv) i(vtank) i(vtune) i(vctlm)
 + v(xbridge.gn1) v(xbridge.gn2) v(xcompa.cg) v(xcompb.cg) v(xcompa.acl) v(xcompb.acl)
-+ v(xlatch.acg) v(xlatch.refg) v(xlatch.top)
++ v(xlatch.acg) v(xlatch.refg) v(xlatch.top) v(xlatch.acl)
++ v(xcompa.x1) v(xcompa.x1b) v(xcompb.x1) v(xcompb.x1b)
 
 * servo on the rail slope after release, secant, three runs at most
 let t_a = release_cs + 100n
@@ -148,32 +149,179 @@ end
 let comparator_delay_ns = (t_gate - t_cross) * 1e9
 
 * largest gate-source and gate-drain voltage at the ac-driven devices
-let stress = vector(18)
-let stress[0] = vecmax(abs(v(gp1) - v(vrect)))
-let stress[1] = vecmax(abs(v(gp1) - v(ac1)))
-let stress[2] = vecmax(abs(v(gp2) - v(vrect)))
-let stress[3] = vecmax(abs(v(gp2) - v(ac2)))
-let stress[4] = vecmax(abs(v(xbridge.gn1)))
-let stress[5] = vecmax(abs(v(xbridge.gn1) - v(ac1)))
-let stress[6] = vecmax(abs(v(xbridge.gn2)))
-let stress[7] = vecmax(abs(v(xbridge.gn2) - v(ac2)))
-let stress[8] = vecmax(abs(v(vrect) - v(ac2)))
-let stress[9] = vecmax(abs(v(vrect) - v(ac1)))
-let stress[10] = vecmax(abs(v(xcompa.cg) - v(ac1)))
-let stress[11] = vecmax(abs(v(xcompb.cg) - v(ac2)))
-let stress[12] = vecmax(abs(v(vrect) - v(xcompa.acl)))
-let stress[13] = vecmax(abs(v(vrect) - v(xcompb.acl)))
-let stress[14] = vecmax(abs(v(xlatch.acg) - v(ac1)))
-let stress[15] = vecmax(abs(v(xlatch.acg) - v(xlatch.top)))
-let stress[16] = vecmax(abs(v(xlatch.refg) - v(vrect)))
-let stress[17] = vecmax(abs(v(xlatch.refg) - v(xlatch.top)))
-let gate_stress_v = vecmax(stress)
+let gate_stress_v = 0
+let gate_stress_device = 0
+set gate_stress_by = none
+let pair = vecmax(abs(v(gp1) - v(vrect)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 1
+  set gate_stress_by = "xbridge.MP1 gate-source"
+end
+let pair = vecmax(abs(v(gp1) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 2
+  set gate_stress_by = "xbridge.MP1 gate-drain"
+end
+let pair = vecmax(abs(v(gp2) - v(vrect)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 3
+  set gate_stress_by = "xbridge.MP2 gate-source"
+end
+let pair = vecmax(abs(v(gp2) - v(ac2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 4
+  set gate_stress_by = "xbridge.MP2 gate-drain"
+end
+let pair = vecmax(abs(v(xbridge.gn1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 5
+  set gate_stress_by = "xbridge.MN1 gate-source"
+end
+let pair = vecmax(abs(v(xbridge.gn1) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 6
+  set gate_stress_by = "xbridge.MN1 gate-drain"
+end
+let pair = vecmax(abs(v(xbridge.gn2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 7
+  set gate_stress_by = "xbridge.MN2 gate-source"
+end
+let pair = vecmax(abs(v(xbridge.gn2) - v(ac2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 8
+  set gate_stress_by = "xbridge.MN2 gate-drain"
+end
+let pair = vecmax(abs(v(vrect) - v(xbridge.gn1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 9
+  set gate_stress_by = "xbridge.MN3 gate-source"
+end
+let pair = vecmax(abs(v(vrect) - v(ac2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 10
+  set gate_stress_by = "xbridge.MN3 gate-drain"
+end
+let pair = vecmax(abs(v(vrect) - v(xbridge.gn2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 11
+  set gate_stress_by = "xbridge.MN4 gate-source"
+end
+let pair = vecmax(abs(v(vrect) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 12
+  set gate_stress_by = "xbridge.MN4 gate-drain"
+end
+let pair = vecmax(abs(v(xcompa.cg) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 13
+  set gate_stress_by = "xcompa.MP2 gate-source"
+end
+let pair = vecmax(abs(v(xcompa.cg) - v(xcompa.x1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 14
+  set gate_stress_by = "xcompa.MP2 gate-drain"
+end
+let pair = vecmax(abs(v(xcompa.cg) - v(xcompa.x1b)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 15
+  set gate_stress_by = "xcompa.MP3 gate-drain"
+end
+let pair = vecmax(abs(v(vrect) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 16
+  set gate_stress_by = "xcompa.MN7 gate-drain"
+end
+let pair = vecmax(abs(v(vrect) - v(xcompa.acl)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 17
+  set gate_stress_by = "xcompa.MN7 gate-source"
+end
+let pair = vecmax(abs(v(xcompb.cg) - v(ac2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 18
+  set gate_stress_by = "xcompb.MP2 gate-source"
+end
+let pair = vecmax(abs(v(xcompb.cg) - v(xcompb.x1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 19
+  set gate_stress_by = "xcompb.MP2 gate-drain"
+end
+let pair = vecmax(abs(v(xcompb.cg) - v(xcompb.x1b)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 20
+  set gate_stress_by = "xcompb.MP3 gate-drain"
+end
+let pair = vecmax(abs(v(vrect) - v(ac2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 21
+  set gate_stress_by = "xcompb.MN7 gate-drain"
+end
+let pair = vecmax(abs(v(vrect) - v(xcompb.acl)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 22
+  set gate_stress_by = "xcompb.MN7 gate-source"
+end
+let pair = vecmax(abs(v(xlatch.acg) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 23
+  set gate_stress_by = "xlatch acg-ac1"
+end
+let pair = vecmax(abs(v(xlatch.acg) - v(xlatch.top)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 24
+  set gate_stress_by = "xlatch acg-top"
+end
+let pair = vecmax(abs(v(xlatch.refg) - v(vrect)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 25
+  set gate_stress_by = "xlatch refg-vrect"
+end
+let pair = vecmax(abs(v(xlatch.refg) - v(xlatch.top)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 26
+  set gate_stress_by = "xlatch refg-top"
+end
+let pair = vecmax(abs(v(vrect) - v(xlatch.acl)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 27
+  set gate_stress_by = "xlatch vrect-acl"
+end
+echo "gate_stress_v = $&gate_stress_v"
+echo "gate_stress_device = $&gate_stress_device"
+echo "gate stress set by $gate_stress_by"
 echo "amp_v = $&a"
 echo "vrect_v = $&vrect_v"
 echo "efficiency_pct = $&efficiency_pct"
 echo "ictl_ua = $&ictl_ua"
 echo "comparator_delay_ns = $&comparator_delay_ns"
-echo "gate_stress_v = $&gate_stress_v"
 setplot const
 
 * latch result at both ends of the code range

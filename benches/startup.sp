@@ -24,7 +24,7 @@ bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 
 .save v(vrect) v(vreg) v(pg) v(xchip.bias_ok) v(xchip.xrectifier.gp1) v(xchip.xrectifier.gp2)
 + v(xchip.xrectifier.c0) v(xchip.xrectifier.c1) v(xchip.xrectifier.c2) v(xchip.xrectifier.c3)
-+ v(xchip.xrectifier.en_hv) i(vpreset)
++ v(xchip.xrectifier.en_hv) v(xchip.xrectifier.xsuper.uv_ok) i(vpreset)
 
 .control
 set num_threads=1
@@ -44,6 +44,27 @@ meas tran vreg_max max v(vreg)
 echo "vreg_max_v = $&vreg_max"
 meas tran vrect_end find v(vrect) at=16u
 echo "vrect_end_v = $&vrect_end"
+
+* undervoltage trip, and the passive rail as reached: the rail when en_hv rises, or at the end
+* of the run when it never does
+let uv_high = v(xchip.xrectifier.xsuper.uv_ok) - 0.5 * v(vrect)
+let t_live = 0
+let t_uv = -1
+let t_passive = 16u
+meas tran t_live when v(vrect)=0.8 rise=1
+meas tran t_uv when uv_high=0 rise=1 td=$&t_live
+if t_uv gt 0
+  let t_uv_us = t_uv * 1e6
+  echo "t_uv_us = $&t_uv_us"
+end
+let t_en = -1
+meas tran t_en when v(xchip.xrectifier.en_hv)=0.6 rise=1
+if t_en gt 0
+  let t_passive = t_en
+end
+let t_start = t_passive - 100n
+meas tran vrect_passive avg v(vrect) from=$&t_start to=$&t_passive
+echo "vrect_passive_v = $&vrect_passive"
 
 * switch gates and code before bias-valid and before pg
 meas tran bias_valid when v(xchip.bias_ok)=0.6 rise=1

@@ -292,6 +292,24 @@ C {sg13g2_pr/cap_cpara.sym} 0 2220 0 0 {name=CW2 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 0 2190 0 0 {name=l189 lab=toff_out}
 C {lab_pin.sym} 0 2250 0 0 {name=l190 lab=vss}
 T {wire estimate} 40 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2220 0 0 {name=MN24 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2190 0 0 {name=l191 lab=aln}
+C {lab_pin.sym} 400 2220 0 0 {name=l192 lab=al}
+C {lab_pin.sym} 440 2250 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 440 2220 0 0 {name=l194 lab=vss}
+T {al sense, trips below MN11} 460 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2220 0 0 {name=MP24 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2190 0 0 {name=l195 lab=vctl}
+C {lab_pin.sym} 820 2220 0 0 {name=l196 lab=al}
+C {lab_pin.sym} 860 2250 0 0 {name=l197 lab=aln}
+C {lab_pin.sym} 860 2220 0 0 {name=l198 lab=vctl}
+T {al sense, trips below MN11} 880 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2220 0 0 {name=MP25 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2190 0 0 {name=l199 lab=vctl}
+C {lab_pin.sym} 1240 2220 0 0 {name=l200 lab=aln}
+C {lab_pin.sym} 1280 2250 0 0 {name=l201 lab=al}
+C {lab_pin.sym} 1280 2220 0 0 {name=l202 lab=vctl}
+T {snaps al high, MN8 overrides} 1300 2160 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=ac}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vrect}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=vctl}
