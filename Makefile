@@ -34,3 +34,26 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# Block benches at the crossings of the specification's ranges, once, outside CI
+CROSSING_BENCHES := trim latch supervisor bias_start reference regulator_ac bandgap_ac clamp_ac pg_dip
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+
+.PHONY: crossings mismatch300
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/offline.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || echo "$$bench at $$corner failed, see build/crossings/$$bench.$$corner.log"; \
+	done; done
+
+# The bandgap's 300-sample mismatch run at typical, -20 and 85 C (design review, DR7)
+mismatch300: all
+	signoff sim signoff/outrect.toml reference --corner tt --samples 300 --at temp=-20,85
+
+# Running state of the held-rail benches, from a held-rail run at typical (writes benches/running.inc)
+.PHONY: running
+running: all
+	signoff sim benches/offline.toml running_state --corner tt
+	$(PYTHON) benches/make_running.py

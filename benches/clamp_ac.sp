@@ -1,6 +1,5 @@
 * Outrect rail clamp: loop gain at three clamp currents, leakage and clamp voltage
 
-.include $ROOT/build/spice/rail_clamp.spice
 
 * The clamp senses the rail on the pin that it shunts, so a series injection at that pin
 * returns no loop gain (Tian's tv and ti are exact inverses). The chip side (clamp with the

@@ -37,7 +37,7 @@ cdone done 0 100f
 .control
 set num_threads=1
 save pg done code0 code1 code2 code3 shift0 shift1 shift2 shift3
-tran 1n 17u
+tran 1n 20u
 
 let t_pg = -1
 let t_done = -1
@@ -47,7 +47,9 @@ meas tran t_pg when v(pg)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
 meas tran t_pg_fall when v(pg)=0.6 fall=1
 meas tran t_done_again when v(done)=0.6 rise=2
-if t_pg lt 0 or t_done lt 0 or t_pg_fall lt 0 or t_done_again lt 0
+let t_trial = -1
+meas tran t_trial when v(shift3)=1.25 rise=1
+if t_pg lt 0 or t_done lt 0 or t_pg_fall lt 0 or t_done_again lt 0 or t_trial lt 0
   echo "cosim: pg or done edge missing"
   quit 1
 end
@@ -65,16 +67,17 @@ meas tran l2 find v(shift2) at=10.5u
 meas tran l3 find v(shift3) at=10.5u
 meas tran done_low find v(done) at=10.5u
 let code_low = (l0 gt 1.25) + 2*(l1 gt 1.25) + 4*(l2 gt 1.25) + 8*(l3 gt 1.25)
-meas tran a0 find v(shift0) at=16.9u
-meas tran a1 find v(shift1) at=16.9u
-meas tran a2 find v(shift2) at=16.9u
-meas tran a3 find v(shift3) at=16.9u
+meas tran a0 find v(shift0) at=19.9u
+meas tran a1 find v(shift1) at=19.9u
+meas tran a2 find v(shift2) at=19.9u
+meas tran a3 find v(shift3) at=19.9u
 let code_again = (a0 gt 1.25) + 2*(a1 gt 1.25) + 4*(a2 gt 1.25) + 8*(a3 gt 1.25)
 
 let code_final = code_first
 let done_us = (t_done - t_pg)*1e6
+let first_trial_us = (t_trial - t_pg)*1e6
 let rerun_ok = (code_low eq 0) and (done_low lt 0.3) and (code_again eq 11) and (t_done_again gt t_pg_fall)
-print code_final done_us rerun_ok
+print code_final done_us first_trial_us rerun_ok
 echo "code after rerun $&code_again, code while pg low $&code_low"
 .endc
 .end

@@ -1,23 +1,17 @@
-* Outrect droop: rail held at {vdd} through calibration, then a 0.1 to 1 mA load step with 1 us edges and back
+* Outrect droop: running at {vdd} and 0.1 mA, a step to 1 mA with 1 us edges and back
 .include $ROOT/spice/rectifier.spice
 .include $ROOT/spice/supply.spice
 .include $ROOT/spice/cal_io.spice
-.include $ROOT/spice/outrect.spice
 .include $ROOT/benches/link.inc
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
-.param amp=0.45 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n step_up=9u
-* trapezoidal at the default reltol halves the run time of the switching rectifier, and 50
-* iterations a step carry the bandgap's npn13G2 through its start; a netlist option, because
-* reset drops options set in .control
-.options method=trap reltol=1e-3 itl4=50
+.param amp=0.45 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n step_up=9u running=1
+.include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 
-xchip ac1 ac2 vrect 0 vreg v0p4 v0p2 pg clk code0 code1 code2 code3 done outrect
-xpgload pg pgbuf vreg 0 sg13g2_buf_1
-xdoneload done donebuf vreg 0 sg13g2_buf_1
-ctap4 v0p4 0 20f
-ctap2 v0p2 0 20f
+.include $ROOT/benches/chip.inc
+.include $ROOT/benches/running.inc
+xlogic clk pg early code0 code1 code2 code3 done vreg 0 cal_io
 * load: a current sink that fades below 0.6 V, as the logic it stands for does, so it can't
 * pull an unpowered vreg below ground
 vloadlevel loadlevel 0 pwl(0 100u {step_up} 100u {step_up + 1u} 1m {step_up + 3u} 1m {step_up + 4u} 100u)
@@ -34,28 +28,28 @@ let servo_first = 0.35
 .endc
 .include $ROOT/benches/servo.inc
 .control
-alterparam step_up = 9u
+* the rail is held while the tank rings up, then runs free through the step
+alterparam step_up = 3u
 alterparam preset = $&preset_value
-alterparam hold = 8.5u
+alterparam hold = 2u
 reset
-tran 1n 15u uic
+tran 1n 9u
 
-meas tran t_done when v(done)=0.6 rise=1
-meas tran vreg_before find v(vreg) at=9u
-meas tran vreg_low min v(vreg) from=9u to=12u
-meas tran vreg_high max v(vreg) from=12u to=15u
+meas tran vreg_before find v(vreg) at=3u
+meas tran vreg_low min v(vreg) from=3u to=6u
+meas tran vreg_high max v(vreg) from=6u to=9u
 let droop_mv = (vreg_before - vreg_low) * 1000
 let overshoot_mv = (vreg_high - vreg_before) * 1000
 echo "droop_mv = $&droop_mv"
 echo "overshoot_mv = $&overshoot_mv"
-meas tran pg_min min v(pg) from=9u to=15u
+meas tran pg_min min v(pg) from=3u to=9u
 echo "pg_min_v = $&pg_min"
-meas tran vrect_low min v(vrect) from=9u to=15u
+meas tran vrect_low min v(vrect) from=3u to=9u
 echo "vrect_low_v = $&vrect_low"
-meas tran bit0 find v(code0) at=15u
-meas tran bit1 find v(code1) at=15u
-meas tran bit2 find v(code2) at=15u
-meas tran bit3 find v(code3) at=15u
+meas tran bit0 find v(code0) at=9u
+meas tran bit1 find v(code1) at=9u
+meas tran bit2 find v(code2) at=9u
+meas tran bit3 find v(code3) at=9u
 let code_end = (bit0 gt 0.6) + 2 * (bit1 gt 0.6) + 4 * (bit2 gt 0.6) + 8 * (bit3 gt 0.6)
 echo "code_end = $&code_end"
 .endc

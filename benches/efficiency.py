@@ -1,4 +1,4 @@
-"""Efficiency bench: calibrate at the preset rail, measure, then force each neighbouring code."""
+"""Efficiency bench: calibrate on the held rail, measure, then force each neighbouring code."""
 
 import os
 import re
@@ -11,8 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from outrect import measure  # noqa: E402
 
-CALIBRATED_START = 9e-6    # 20 cycles to the end of each run, after the rail is released
-FORCED_START = 5e-6
+# one hold and one window for every run: the rail is held at its corner's value from the
+# running state, and the 20 cycles end with the run
+WINDOW_START = 8.0e-6
 CYCLES = 20
 RESERVOIR = 4.7e-9
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.M)
@@ -64,7 +65,9 @@ def main():
     log = finish(start(deck), deck)
     amplitude = figure(log, "amp_v")
     code = int(figure(log, "code_final"))
-    eta, losses = measure.efficiency_from_file(deck.parent / "waveform.txt", CALIBRATED_START,
+    done_at = figure(log, "done_at")
+    measure.check_done(done_at, WINDOW_START)
+    eta, losses = measure.efficiency_from_file(deck.parent / "waveform.txt", WINDOW_START,
                                                CYCLES, RESERVOIR)
 
     # both neighbours at once, one thread each
@@ -79,7 +82,7 @@ def main():
         for other, (deck, process) in runs.items():
             finish(process, deck)
             neighbours[other], _ = measure.efficiency_from_file(deck.parent / "waveform.txt",
-                                                                FORCED_START, CYCLES, RESERVOIR)
+                                                                WINDOW_START, CYCLES, RESERVOIR)
     finally:
         # a failed neighbour must not leave the other run going after the bench has exited
         for _, process in runs.values():
@@ -89,6 +92,7 @@ def main():
 
     print(f"amp_v = {amplitude:.5f}")
     print(f"code_final = {code}")
+    print(f"done_us = {done_at * 1e6:.3f}")
     print(f"efficiency_pct = {eta:.3f}")
     for other, value in neighbours.items():
         print(f"efficiency_code{other}_pct = {value:.3f}")

@@ -1,16 +1,14 @@
-* Outrect efficiency at a forced code: preset rail at {vdd}, the bench drives the code pins
+* Outrect efficiency at a forced code: rail held at {vdd} from the running state, the bench drives the code pins
 .include $ROOT/spice/rectifier.spice
 .include $ROOT/spice/supply.spice
 .include $ROOT/benches/link.inc
 
-.param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n code=0
-* trapezoidal at the default reltol halves the run time of the switching rectifier, and 50
-* iterations a step carry the bandgap's npn13G2 through its start; a netlist option, because
-* reset drops options set in .control
-.options method=trap reltol=1e-3 itl4=50
+.param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n code=0 running=1
+.include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 
 .include $ROOT/benches/chip.inc
+.include $ROOT/benches/running.inc
 * load: a current sink that fades below 0.6 V, as the logic it stands for does, so it can't
 * pull an unpowered vreg below ground
 bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
@@ -36,9 +34,10 @@ set num_threads=1
 .include $ROOT/benches/efficiency_save.inc
 .control
 alterparam preset = $&preset_value
-alterparam hold = 4.8u
+alterparam hold = 1
+alterparam running = 1
 reset
-tran 0.5n 7u uic
+tran 0.5n 10u
 .endc
 .include $ROOT/benches/efficiency_write.inc
 .end

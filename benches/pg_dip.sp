@@ -1,7 +1,6 @@
 * Outrect power-good through a short vreg dip and a long fall
 
 .include $ROOT/spice/supply.spice
-.include $ROOT/build/spice/rail_clamp.spice
 
 * rail step through the source impedance
 vsrc src 0 pwl(0 0 1u {vdd})

@@ -1,7 +1,6 @@
 * Outrect supply from a rail step: vreg, taps, bandgap and power-good
 
 .include $ROOT/spice/supply.spice
-.include $ROOT/build/spice/rail_clamp.spice
 
 * rail step through the source impedance
 vsrc src 0 pwl(0 0 1u {vdd})

@@ -2,29 +2,23 @@
 .include $ROOT/spice/rectifier.spice
 .include $ROOT/spice/supply.spice
 .include $ROOT/spice/cal_io.spice
-.include $ROOT/spice/outrect.spice
 .include $ROOT/benches/link.inc
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
-.param amp=0.3 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n
-* trapezoidal at the default reltol halves the run time of the switching rectifier, and 50
-* iterations a step carry the bandgap's npn13G2 through its start; a netlist option, because
-* reset drops options set in .control
-.options method=trap reltol=1e-3 itl4=50
+.param amp=0.3 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n running=1
+.include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 
-xchip ac1 ac2 vrect 0 vreg v0p4 v0p2 pg clk code0 code1 code2 code3 done outrect
-xpgload pg pgbuf vreg 0 sg13g2_buf_1
-xdoneload done donebuf vreg 0 sg13g2_buf_1
-ctap4 v0p4 0 20f
-ctap2 v0p2 0 20f
+.include $ROOT/benches/chip.inc
+.include $ROOT/benches/running.inc
+xlogic clk pg early code0 code1 code2 code3 done vreg 0 cal_io
 * load: a current sink that fades below 0.6 V, as the logic it stands for does, so it can't
 * pull an unpowered vreg below ground
 bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 
-.save v(vrect) v(vreg) v(pg) v(xchip.bias_ok) v(xchip.xrectifier.gp1) v(xchip.xrectifier.gp2)
-+ v(xchip.xrectifier.c0) v(xchip.xrectifier.c1) v(xchip.xrectifier.c2) v(xchip.xrectifier.c3)
-+ v(xchip.xrectifier.en_hv) v(xchip.xrectifier.xsuper.uv_ok) i(vpreset)
+.save v(vrect) v(vreg) v(pg) v(bias_ok) v(xrectifier.gp1) v(xrectifier.gp2)
++ v(xrectifier.c0) v(xrectifier.c1) v(xrectifier.c2) v(xrectifier.c3)
++ v(xrectifier.en_hv) v(xrectifier.xsuper.uv_ok) i(vpreset)
 
 .control
 set num_threads=1
@@ -32,6 +26,9 @@ let servo_first = 0.3
 .endc
 .include $ROOT/benches/servo.inc
 .control
+* the measured run starts from the zero state
+alterparam running = 0
+reset
 tran 1n 16u uic
 
 * power-good after carrier onset at t = 0
@@ -47,7 +44,7 @@ echo "vrect_end_v = $&vrect_end"
 
 * undervoltage trip, and the passive rail as reached: the rail when en_hv rises, or at the end
 * of the run when it never does
-let uv_high = v(xchip.xrectifier.xsuper.uv_ok) - 0.5 * v(vrect)
+let uv_high = v(xrectifier.xsuper.uv_ok) - 0.5 * v(vrect)
 let t_live = 0
 let t_uv = -1
 let t_passive = 16u
@@ -58,7 +55,7 @@ if t_uv gt 0
   echo "t_uv_us = $&t_uv_us"
 end
 let t_en = -1
-meas tran t_en when v(xchip.xrectifier.en_hv)=0.6 rise=1
+meas tran t_en when v(xrectifier.en_hv)=0.6 rise=1
 if t_en gt 0
   let t_passive = t_en
 end
@@ -67,9 +64,9 @@ meas tran vrect_passive avg v(vrect) from=$&t_start to=$&t_passive
 echo "vrect_passive_v = $&vrect_passive"
 
 * switch gates and code before bias-valid and before pg
-meas tran bias_valid when v(xchip.bias_ok)=0.6 rise=1
-let gate_a = v(vrect) - v(xchip.xrectifier.gp1)
-let gate_b = v(vrect) - v(xchip.xrectifier.gp2)
+meas tran bias_valid when v(bias_ok)=0.6 rise=1
+let gate_a = v(vrect) - v(xrectifier.gp1)
+let gate_b = v(vrect) - v(xrectifier.gp2)
 meas tran gate_a_max max gate_a from=0 to=bias_valid
 meas tran gate_b_max max gate_b from=0 to=bias_valid
 let gate_on_before_bias = gate_a_max
@@ -78,13 +75,13 @@ if gate_b_max gt gate_a_max
 end
 echo "gate_on_before_bias_v = $&gate_on_before_bias"
 * the code counts once en_hv lets the comparators act; below that no delay line runs
-meas tran enable_time when v(xchip.xrectifier.en_hv)=0.6 rise=1
-meas tran en_rise_v find v(vrect) when v(xchip.xrectifier.en_hv)=0.6 rise=1
+meas tran enable_time when v(xrectifier.en_hv)=0.6 rise=1
+meas tran en_rise_v find v(vrect) when v(xrectifier.en_hv)=0.6 rise=1
 echo "en_rise_v = $&en_rise_v"
-let c0_high = v(xchip.xrectifier.c0) - 0.5 * v(vrect)
-let c1_high = v(xchip.xrectifier.c1) - 0.5 * v(vrect)
-let c2_high = v(xchip.xrectifier.c2) - 0.5 * v(vrect)
-let c3_high = v(xchip.xrectifier.c3) - 0.5 * v(vrect)
+let c0_high = v(xrectifier.c0) - 0.5 * v(vrect)
+let c1_high = v(xrectifier.c1) - 0.5 * v(vrect)
+let c2_high = v(xrectifier.c2) - 0.5 * v(vrect)
+let c3_high = v(xrectifier.c3) - 0.5 * v(vrect)
 meas tran c0_max max c0_high from=$&enable_time to=$&pg_delay
 meas tran c1_max max c1_high from=$&enable_time to=$&pg_delay
 meas tran c2_max max c2_high from=$&enable_time to=$&pg_delay

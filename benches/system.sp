@@ -1,21 +1,18 @@
-* Outrect whole circuit: onset, start-up, calibration, carrier dip and recalibration at {vdd}
+* Outrect whole circuit: carrier onset from the zero state, start-up, calibration and 20 measured cycles at {vdd}
 .include $ROOT/spice/rectifier.spice
 .include $ROOT/spice/supply.spice
 .include $ROOT/spice/cal_io.spice
 .include $ROOT/benches/link.inc
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
-.param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=13.5u dip_length=4.5u dip_depth=0.3 clock_delay=75n
-* trapezoidal at the default reltol halves the run time of the switching rectifier, and 50
-* iterations a step carry the bandgap's npn13G2 through its start; a netlist option, because
-* reset drops options set in .control
-.options method=trap reltol=1e-3 itl4=50
+.param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n running=1
+.include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 .csparam load_value={iload}
-.csparam dip_value={dip_start}
 .csparam half_rail={vdd/2}
 
 .include $ROOT/benches/chip.inc
+.include $ROOT/benches/running.inc
 xlogic clk pg early code0 code1 code2 code3 done vreg 0 cal_io
 * load: a current sink that fades below 0.6 V, as the logic it stands for does, so it can't
 * pull an unpowered vreg below ground
@@ -34,7 +31,10 @@ let servo_first = 0.5
 .endc
 .include $ROOT/benches/servo.inc
 .control
-tran 1n 28u uic
+* the measured run starts from the zero state
+alterparam running = 0
+reset
+tran 1n 20u uic
 
 * start-up and first calibration
 let t_pg = -1
@@ -66,45 +66,27 @@ if t_done gt 0
   echo "vrect_at_freeze_v = $&vrect_done"
 end
 
-* carrier dip: pg falls, returns, and the search runs again
-let t_fall = -1
-let t_back = -1
-let t_done_back = -1
-meas tran t_fall when v(pg)=0.6 fall=1
-meas tran t_back when v(pg)=0.6 rise=2
-meas tran t_done_back when v(done)=0.6 rise=2
-meas tran vrect_dip min v(vrect) from=$&dip_value to=28u
-echo "vrect_dip_v = $&vrect_dip"
-let dip_end = dip_value + 4.7u
-let fell = (t_fall gt dip_value) and (t_fall lt dip_end)
-let back = (t_back gt t_fall) and (t_done_back gt t_back)
-echo "pg_fell = $&fell"
-let back_us = (t_back - dip_value) * 1e6
-echo "pg_back_after_dip_us = $&back_us"
-
 * the end: 20 measured cycles
-meas tran vreg_end avg v(vreg) from=26u to=28u
-meas tran vrect_end avg v(vrect) from=26u to=28u
+meas tran vreg_end avg v(vreg) from=18u to=20u
+meas tran vrect_end avg v(vrect) from=18u to=20u
 echo "vrect_end_v = $&vrect_end"
-meas tran pg_end find v(pg) at=28u
-meas tran done_end find v(done) at=28u
-meas tran e0 find v(code0) at=28u
-meas tran e1 find v(code1) at=28u
-meas tran e2 find v(code2) at=28u
-meas tran e3 find v(code3) at=28u
+meas tran pg_end find v(pg) at=20u
+meas tran done_end find v(done) at=20u
+meas tran e0 find v(code0) at=20u
+meas tran e1 find v(code1) at=20u
+meas tran e2 find v(code2) at=20u
+meas tran e3 find v(code3) at=20u
 let code_end = (e0 gt 0.6) + 2 * (e1 gt 0.6) + 4 * (e2 gt 0.6) + 8 * (e3 gt 0.6)
 echo "code_end = $&code_end"
 echo "vreg_end_v = $&vreg_end"
 let regulated = (vreg_end gt 1.14) and (vreg_end lt 1.26)
-let recal_ok = fell and back
-echo "recal_ok = $&recal_ok"
-let function_ok = regulated and (pg_end gt 0.6) and (done_end gt 0.6) and recal_ok
+let function_ok = regulated and (pg_end gt 0.6) and (done_end gt 0.6)
 echo "function_ok = $&function_ok"
 
 * quiescent current: both rail feeds less the load; the logic is not simulated at transistor level
 let i_rail = i(vctlmeter) + i(vsupplymeter)
-meas tran i_rail_avg avg i_rail from=26u to=28u
-meas tran i_ctl_avg avg i(vctlmeter) from=26u to=28u
+meas tran i_rail_avg avg i_rail from=18u to=20u
+meas tran i_ctl_avg avg i(vctlmeter) from=18u to=20u
 let iq_ua = (i_rail_avg - load_value) * 1e6
 let ictl_ua = i_ctl_avg * 1e6
 echo "iq_ua = $&iq_ua"

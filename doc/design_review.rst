@@ -94,8 +94,10 @@ step that will bring the missing test.
 Later findings
 --------------
 
-A second review of the plan, by reading, found DR10 to DR13. Each was checked with the shortest run that
-shows it, where a run could.
+A second review of the plan, by reading, found DR10 to DR13, the review of the first whole-circuit cut
+found DR14 to DR19, and a review of the changed plan found DR20 to DR26. Each is covered by a bench and
+a row where a run can show it. Block figures are from signoff sim on the schematic at the three corners;
+whole-circuit figures are in the README's results, from the CI run named there.
 
 .. list-table::
    :header-rows: 1
@@ -108,47 +110,106 @@ shows it, where a run could.
      - Covered by
    * - DR10
      - With the carrier set for a 3.3 V rail at 1 mA, a release to 10 uA lifts the rail by about 1 V, since
-       the link looks like a source of about 970 ohm, and every gate across the rail passes its 3.3 V
-       rating.
+       the link looks like a source of about 970 ohm, and every gate across the rail passes its rating.
      - high
-     - rail_clamp, an NMOS shunt under a low-gain stage of the divided rail against vbg, enabled by
-       ref_ok, draws under 1 uA below 3.2 V and sinks what the link delivers without letting the rail
-       pass 3.3 V.
-     - Not built yet, and listed in the open items. The clamp, its loop bench
-       (clamp_phase_margin) and a 1 mA to 10 uA release at 3.3 V with the gate stress as a pass
-       condition come with the corner step. No run was made here.
+     - rail_clamp: an NMOS shunt under a low-gain stage of the divided rail against a filtered vbg,
+       enabled by ref_ok, under 1 uA below 3.2 V, sinking what the link delivers below 3.3 V.
+     - clamp_ac (clamp_leak, clamp_voltage): 0.54, 0.41 and 0.77 uA at 3.2 V, and 2.5 mA sunk at
+       3.268, 3.260 and 3.279 V at tt, slow_cold and fast_hot. The release bench (release_rail,
+       gate_stress_release) takes 1 mA to 10 uA with 1 us edges at every corner.
    * - DR11
-     - The reference-valid detector compares vbg with one VBE, so its trip follows VBE and moves from
-       about 98% of vbg at -20 C to 81% at 85 C. A legal part with a low vbg never raises pg when cold.
+     - The reference-valid detector's trip followed VBE, from about 98% of vbg at -20 C to 81% at 85 C.
      - high
-     - A PTAT drop added to the detector's VBE keeps the trip near 90% of vbg over temperature.
-     - Still open, and listed. A detector of this kind (a separate delta-VBE cell, threshold at two
-       thirds of an independent VBE plus a PTAT drop) read 89.8% to 90.2% of vbg from -20 C to 85 C on
-       the reference bench at typical (signoff sim, schematic), and at least 85.4% over the mismatch
-       samples. With it in the chip the system bench's servo at typical stopped at 0.95 us on the
-       npn13G2 stop, which would void function_typical, so it is not in this cut. It comes with that
-       stop's fix, with the rows ref_threshold, ref_ok_mismatch and pg_mismatch.
+     - A detector at two thirds of an independent VBE plus a PTAT drop, from its own delta-VBE cell.
+     - reference (reference_valid_threshold, reference_valid_mismatch, pg_mismatch): 89.7% to 90.2% at
+       -20 and 85 C at every corner, 85.4% to 93.7% over 30 samples at typical, ref_ok and pg high in
+       every sample at typical and slow_cold.
    * - DR12
-     - The start-up search runs while the rail is still moving towards its settled value, and the
-       comparators and delay lines run from that rail, so the frozen code can differ from the code found
-       on a settled rail.
+     - The start-up search ran on a rail still moving towards its settled value.
      - medium
-     - cal_logic waits a counted number of carrier cycles after pg before its first trial, or the benches
-       show the start-up code within one code of the held-rail code at every corner.
-     - Still open, and listed. The settle wait is not built, because a counted wait would push the
-       system run past its cycle budget before that bench is split. The system bench prints the rail at
-       pg, at the freeze and at its end (vrect_at_pg_v, vrect_at_freeze_v, vrect_end_v). One typical
-       run (signoff sim, schematic) read 2.31 V, 2.47 V and 2.35 V, so the first search ran on a rail
-       that rose by 0.16 V and then settled 0.12 V lower. It froze code 14.
+     - cal_logic waits 24 carrier cycles after pg before its first trial.
+     - cosim (settle_wait): first trial 2.62 us after pg. The recovery bench compares the code found
+       after the dip with the code found on the held rail (code_settled, within one code).
    * - DR13
-     - A rail ramp of 0.27 V/us starts the bias cell through its own capacitances, so the start-up bench
-       passes with a dead leaker, while a patch brought slowly to the coil gives no such current.
+     - A rail ramp can start the bias cell through its capacitances and hide a dead leaker.
      - medium
-     - None in the circuit unless a run shows it. The bias cell is released from its zero-current state
-       on a rail that is already steady.
-     - bias_start bench: a second bias cell on a steady rail starts from its zero-current state,
-       both gate lines set by .ic, and must raise bias_ok within 1 us (bias_startup). One run at each
-       corner (signoff sim, schematic) raised it 0.05 us (tt), 0.07 us (slow_cold) and 0.03 us (fast_hot)
-       after the release. With the leaker's device switched off in a local copy of the netlist (not
-       kept), neither the ramp nor the release started the cell at tt or slow_cold, so in this cell
-       the ramp does not hide a dead leaker. The circuit needed no change.
+     - None in the circuit. The bias cell is also released from its zero-current state on a steady rail.
+     - bias_start (bias_startup): bias_ok 0.05, 0.07 and 0.03 us after the release. With the leaker
+       switched off in a local copy, neither start worked at tt or slow_cold.
+   * - DR14
+     - The undervoltage detector tripped at 1.26 V at slow_cold, above the 1.17 V passive rail, so the
+       chip never went active there.
+     - high
+     - A passive rail of at least 1.55 V at slow_cold, with the trip below it at every corner.
+     - supervisor (passive_rail, uv_trip_margin) and startup. Not fixed: the PMOS channel conduction
+       tried before en_hv stalled the start from zero at 0.58 V and was taken out (design notes).
+   * - DR15
+     - The trim range was not centred and code 0000 left the switch nearly passive.
+     - high
+     - A fixed delay stage ahead of the ladder, tracking rail and process.
+     - trim (trim_range, trim_step, trim_monotonic), latch, the optimum bench outside CI (optimum at
+       code 7.9, 3.8 and 6.2, code 0 conducting 77 to 89% of the window), and system (code_centred,
+       toff_error).
+   * - DR16
+     - The calibrated and forced efficiency runs measured different states.
+     - high
+     - One held rail, one window, done two cycles ahead, stored energy averaged over whole cycles, and
+       a drift of more than 5 mV fails.
+     - efficiency (efficiency, neighbours) and the measurement tests (tests/test_measure.py).
+   * - DR17
+     - On a 3.3 V rail the off-state bridge devices pass the 3.3 V gate rating.
+     - high
+     - By design (cascode or gate limit, shorter body-diode conduction).
+     - gate_stress and gate_stress_release, with the device printed. Not fixed: rect_core at fast_hot
+       read 3.77 V, MN2 gate to drain, ac2 0.3 V above the rail through the body diode during the
+       4 to 5 ns turn-on.
+   * - DR18
+     - An inverted early/late sense would pass every row.
+     - medium
+     - None in the circuit.
+     - latch (early_before_zero, 1 at every corner) and system (toff_error).
+   * - DR19
+     - The NMOS pair's gate limiter costs a threshold at a low rail.
+     - medium
+     - Limiter gates from a node above the rail, or limiting only above about 2.8 V.
+     - startup and the supervisor's passive rail. Not fixed: bypassing the limiter before en_hv handed
+       the rail back to the tank (design notes).
+   * - DR20
+     - Even a trip below the passive rail starts too late at slow_cold on a 1.17 V passive rail.
+     - high
+     - The passive rail raised to at least 1.55 V.
+     - startup (startup at slow_cold) and supervisor (passive_rail). Open with DR14.
+   * - DR21
+     - At fast_hot the rail can pass 3.2 V at start-up before ref_ok enables the clamp.
+     - high
+     - ref_ok first, or a coarse guard before it.
+     - gate_stress over the start-up at fast_hot. The coarse guard is not built, and it is listed.
+   * - DR22
+     - The clamp's loop had no phase margin with a high-gain stage.
+     - high
+     - A low-gain stage whose bias rises as it clamps, and a filtered vbg.
+     - clamp_ac (clamp_phase_margin): 74.7, 72.6 and 76.5 degrees.
+   * - DR23
+     - One dip length dropped pg with en_hv high at typical only.
+     - medium
+     - The dip is sized per corner, 4.7 nF x (vdd - 1.2 V) / 1.37 mA.
+     - recovery (active_rerun, recalibration).
+   * - DR24
+     - The whole sequence in one system run could not fit in CI.
+     - high
+     - system, recovery and release run side by side, held-rail benches start from the running state.
+     - The bench times in the README, from the CI run.
+   * - DR25
+     - A clocked logic load pulls vreg far below its row and drops pg.
+     - high
+     - pg_comp reads fb through a 1 Mohm, 0.2 pF filter.
+     - pg_dip (pg_held_in_dip, pg_held_clocked_load, pg_fall_after_dip): pg held through a 50 ns dip to
+       0.95 V and ten 100 pC bursts, and falls 143, 197 and 102 ns after vreg passes 1.0 V in a long
+       fall. The bench does not reproduce the first cut's pg fall without the filter, and the 21 to
+       35 mV overshoot after a burst is not damped further.
+   * - DR26
+     - A comparator's arm latch node al is set by a slow ramp.
+     - medium
+     - A regenerative pull-up snaps al.
+     - The whole-circuit runs. They still stop with "timestep too small" on an npn13G2 (design notes),
+       and the stopped rows are listed.

@@ -21,6 +21,18 @@ Servo runs
   amplitude to 1.2 times that, and the mean current into the holding source read on both plateaus. The
   amplitude at which that current is zero holds the rail by itself.
 
+Held-rail start from the running state
+  A held-rail bench that starts from zero spends about 6.5 us bringing the chip up before its servo
+  and again before its measurement. The operating point of the whole chip with the rail held does not
+  converge (NaN after source stepping). .ic on 21 supply nodes with uic left pg low at 0.5 us and vreg
+  at 1.37 V after 2 us, and .ic on every node with uic kicked vreg to 1.69 V within 2 ns, because the
+  devices' inner nodes start at zero and .ic can't name them (a '#' in the name is a syntax error).
+  Fix: .ic on every node of the chip from a held-rail run at typical (benches/running.inc, written by
+  make running), without uic, so the operating point holds those nodes and solves only the inner ones.
+  It converges, and pg stayed at 1.18 V and vreg between 1.189 and 1.198 V over the first 2 us (signoff
+  sim, schematic). KLU stopped with "out of memory" on that operating point, so the benches keep
+  SPARSE. running.inc names the chip's nodes, so it is made again whenever a schematic changes.
+
 Run time of the whole circuit
   The plan assumed 2 to 4 s of CPU a carrier cycle. A profile of the whole circuit at typical (system
   deck cut to 3 us, gear and reltol 1e-4 as the supply benches use) took 1700 accepted time points a
@@ -33,26 +45,36 @@ Run time of the whole circuit
   start-up bench 16 us, droop 15 us and the efficiency runs 11 us and 7 us.
 
 npn13G2 stopped the whole-circuit runs
-  With trapezoidal integration at reltol 1e-3 the system run stopped at 18.5 us ("timestep too small",
-  trouble with an npn13G2 unit of the bandgap's 8-unit side), during the recovery after the dip, and at
-  slow_cold at 5.4 us. Gear at reltol 1e-3 stopped on the same device at 0.9 us of the start-up servo,
-  with or without 50 Newton iterations a step. Gear at reltol 1e-4 passed but is 1.9 times slower.
-  Fix: trapezoidal at reltol 1e-3 with itl4=50, which passed the same 1.6 us start that gear failed.
-  Whether it carries every corner is read from the sign-off run; a run that still stops is listed.
+  With trapezoidal integration at reltol 1e-3 the whole-circuit runs stop with "timestep too small",
+  naming an npn13G2 unit of the bandgap. Gear at reltol 1e-3 stopped on the same device, and gear at
+  reltol 1e-4 passed but is 1.9 times slower. The tool notes trace the stops to the comparators' arm
+  latch node al, which crept up on a 1 uA pull-up before the latch snapped. A regenerative pull-up now
+  snaps al (design review, DR26), but the droop run at typical still stopped: its servo at 7.10 us and
+  its measured run at 3.40 us, now 2.3 to 2.5 ns after a half-cycle boundary instead of 47.7 to 49.8 ns
+  into one (signoff sim, schematic). So al's ramp is not the whole cause, and the stop is still open.
+  A 0.1 ns step cap carried stopped runs to their end in the tool notes' study, but a held-rail run of
+  7.5 us at typical with the cap took 21 minutes (90632 time points, about 17 s a carrier cycle with
+  eight runs on the machine) against about 7.5 s a cycle without it, which would take CI past its
+  90 minutes. The benches therefore run without the cap, and a run that stops gives no figure; its rows
+  are listed with the stop.
 
-Efficiency bench not measured
-  In the CI run the forced-code runs at typical stopped on the bandgap's npn13G2 (above), so the
-  efficiency rows have no figure yet. An earlier trapezoidal run without itl4 measured 73.7% at the
-  calibrated code 13 and 77.5% and 77.1% at codes 12 and 14. Both neighbours better by almost 4 points
-  is not the shape of a search error, so the calibrated and forced runs (different hold and
-  measurement times) are suspected of measuring different states. Not fixed yet.
+Efficiency runs in different states
+  An earlier trapezoidal run measured 73.7% at the calibrated code 13 and 77.5% and 77.1% at codes 12
+  and 14. The calibrated run's window started 0.2 us after the rail was released, without checking
+  that done had risen, the forced runs measured 5 to 7 us after a rail step while pg can take 6.4 us,
+  and the stored energy came from two point samples of a rail with 12 mV of ripple (design review,
+  DR16). A 5 mV difference is about 0.8 points and a 20 mV drift 3 points, the size of the gap. Fix:
+  every run holds the rail at 2.5 V through one window of 20 cycles from 8.0 us, the rail's holding
+  current counts as output, done must rise two cycles before the window, the stored energy is the mean
+  over the first and the last cycle, and a rail that drifts more than 5 mV over the window fails. The
+  measurement tests hold a known answer for each of these.
 
 Carrier dip too short to drop pg
-  The plan's bench dip of 2 us at 30% amplitude can't drop pg with the 1 mA load of the system bench.
-  At 30% the open-circuit tank voltage (about 1.2 V peak) is below the rail, so the rail only
-  discharges, by at most I t / C = 1.35 mA x 2 us / 4.7 nF = 0.57 V, to about 1.9 V, where the LDO still
-  regulates. pg falls only once the rail is near 1.2 V, which takes about 4.5 us. Fix: the system bench
-  dips for 4.5 us at 30%, so the rerun after a pg fall (DR2) is really exercised.
+  The plan's bench dip of 2 us at 30% amplitude can't drop pg with the 1 mA load. At 30% the
+  open-circuit tank voltage (about 1.2 V peak) is below the rail, so the rail only discharges, at about
+  1.37 mA into 4.7 nF. A fixed 4.5 us dip was right at typical only (design review, DR23). Fix: the
+  recovery bench sizes its dip as 4.7 nF x (vdd - 1.2 V) / 1.37 mA, about 4.5, 2.7 and 7.2 us at
+  typical, slow_cold and fast_hot.
 
 Negative vreg before the regulator starts
   A plain current sink of 1 mA on vreg pulled the unpowered rail to -0.85 V, clamped only by junctions,
@@ -101,6 +123,62 @@ Trim bench at 2.0 V
   The operating point failed at code 2 and above, and uic failed at the first step. Fix: the bench ramps
   its supply over 10 ns and measures the output after the input edge.
 
+Latch bench read the wrong cycle
+  The bench read the decision 5 ns after the last turn-on, which is the previous cycle's result, and
+  compared it with the last cycle's zero crossing while the tank was still ringing up. That alone gave
+  most of the +1.55 ns at fast_hot. Fix: the active runs end 260 ns after the first active turn-on and
+  the decision is read 55 ns after the last one.
+
+Latch bench operating point
+  The sample node and the amplifier inputs have no DC path while the switch is off, so the operating
+  point fell back to a transient at slow_cold. Fix: .ic on the floating nodes and .nodeset on the
+  bistable ones. The bench converges by gmin stepping at all three corners.
+
+Trim range not centred
+  Code 0000 turned off about 6.3 ns early at typical, so the rectifier was nearly passive at start-up,
+  and the best code lay beyond 15 at fast_hot (design review, DR15). Fix: a fixed stage ahead of the
+  ladder, its ramp from three 5 uA units with its own reference, tripping near vctl minus Vtp, so its
+  delay grows with the rail and with process speed as the comparator's need does. Code 0 now conducts
+  77 to 89% of the window, and the optimum bench puts the optimum at code 7.9, 3.8 and 6.2 at tt,
+  slow_cold and fast_hot (signoff sim, schematic, with the comparator of this cut).
+
+Shared mirror gate in the delay
+  The fixed stage's ramp snapped up and kicked the ladder's mirror gate, lowering the ladder current,
+  so the steps grew by about 14%. Fix: the fixed stage has its own reference.
+
+Ladder steps shrank with code, and spread over corners
+  The detector answered a slow ramp slowly, so the steps fell from 0.49 to 0.36 ns along the code, and
+  the MIM capacitors' corner spread of about 10% with a trip set mostly by Vtn spread them over
+  corners. Fix: positive feedback from the detector onto the ramp, a ratioed detector whose trip
+  partly follows the rail, and 8/2 ramp sources. Range 6.31, 6.55 and 6.41 ns, largest step 0.47,
+  0.48 and 0.47 ns (trim bench).
+
+Latch sample window collapsed
+  Shortening the sample chain by two gates left a one-gate window that never opened at slow_cold.
+  Fix: the whole window moves two gates earlier at the same width. The boundary then read +0.19,
+  -0.12 and +0.22 ns. It depends strongly on the dummy switch's width (+0.33, +0.10 and -1.03 ns at
+  fast_hot for 0.30, 0.35 and 0.6 um), and it has not been run over mismatch.
+
+Optimum bench
+  The whole core's operating point fails, so every run of the optimum bench starts from zero with uic,
+  and ngspice's vector(n) holds 0 to n-1 rather than zeros. Extrapolating the zero crossing from the
+  2 ns before turn-off overstates the error far from the optimum, so the bench trusts only the two
+  codes that bracket it.
+
+Passive start
+  With both pairs cross-coupled before en_hv, MP1 and MN2 stay on after each peak and hand the rail
+  back to the tank (passive rail 1.36 V at slow_cold). With only the PMOS gates passed to the opposite
+  ac node the rail reached 1.56 V from a 1.5 V preset, but from the zero state the chip stalled at
+  0.58 V, because below about 0.9 V the pass devices don't conduct and the released gates float low, so
+  both switches turn on. That design was taken out, and the passive rail at slow_cold is still short.
+  A three-point exponential fit read 1.71 V from a slow ramp that was at 0.89 V, so the supervisor
+  bench holds the rail, releases it and reads where its slope is zero.
+
+Comparator arm latch
+  Node al crept up on a 1 uA pull-up late in each half-cycle before the latch snapped (design review,
+  DR26). Fix: an inverter on al drives a pull-up that snaps it high, with no static current. It did
+  not remove the whole-circuit stop (see above).
+
 Supply
 ------
 
@@ -139,17 +217,20 @@ pg hysteresis too large
   device, about 55 mV.
 
 Reference-valid threshold follows VBE
-  The detector compares a tap of the vbg string with one diode-connected VBE, so its threshold falls
-  with VBE, from about 98% of vbg at -20 C to 81% at 85 C by the design review's arithmetic (not
-  simulated). A part with a legal but low vbg would never raise ref_ok or pg when cold. A detector
-  whose threshold is two thirds of an independent VBE plus a PTAT drop, from a separate delta-VBE cell
-  with its own start-up, read 89.8% to 90.2% of vbg from -20 C to 85 C on the reference bench at
-  typical (signoff sim, schematic). With it in the chip, though, the system bench's servo at typical
-  stopped at 0.95 us with "timestep too small" on the bandgap's npn13G2, a stop that Tool notes for
-  Outrect (ngspice) trace to the comparators' slow arm latch. With the detector, vreg_mismatch also read
-  5.12% at tt and 5.37% at fast_hot against 4.09% before, with vbg's spread unchanged, which points to
-  shifted mismatch draws of the later devices (not tested). Not fixed yet; the detector waits for that
-  stop's fix.
+  The detector compared a tap of the vbg string with one diode-connected VBE, so its threshold fell with
+  VBE, from about 98% of vbg at -20 C to 81% at 85 C. Fix: a detector whose threshold is two thirds of
+  an independent VBE plus a PTAT drop, from a separate delta-VBE cell with its own start-up. It reads
+  89.7% to 90.2% of vbg at -20 and 85 C at all three corners, and 85.4% to 93.7% over 30 mismatch
+  samples at typical (reference bench, signoff sim, schematic).
+
+Mismatch draws follow the netlist order
+  With the reference-valid detector in bandgap_core, vreg_mismatch read 5.12% at typical (-20 C,
+  sample 7) against 4.09% before. The kit draws mismatch per instance in netlist order, and the
+  detector's 47 devices come before the regulator's. With bandgap_core moved last in both the old and
+  the new circuit, the 60 vreg values were the same sample for sample (4.45% worst), so the detector
+  itself does not move vreg. The order was kept, because choosing an order that passes would only pick
+  draws. vreg's sigma of 16 to 19 mV puts the row at its 3 sigma, and the design review's DR7 fix
+  (16 against 128 npn units, an amplifier offset under 10 mV) is the way back. Not fixed yet.
 
 Bias start-up shown only on a ramp
   The start-up bench ramps the rail at 0.27 V/us, which can drive current through the cell's
@@ -166,6 +247,25 @@ Bias start-up shown only on a ramp
 Regulator phase margin at 1 mA
   The larger pg_comp input pair loaded fb and the string-tap pole cut the margin at 1 mA to 52 degrees.
   Fix: a 0.5 pF feed-forward capacitor from vreg to fb, back to 67 degrees (regulator_ac bench).
+
+Rail clamp loop
+  The first clamp compared the divided rail with vbg through a 30 ns filter, and vbg follows the rail
+  above 100 kHz (up to 3.6 V/V at 3 MHz), so the loop's phase passed -180 degrees near 0.8 MHz with
+  22 dB of gain, which a wrapped phase read as 100 degrees. Its divider was 0.47 Mohm of rppd (6.8 uA
+  at 3.2 V), and a tail boost of 20 times the output latched. Fix: an 18 Mohm rhigh divider, a 27 kHz
+  filter on vbg inside the clamp, gain from three mirrors, and the margin read from the continuous
+  phase (clamp_ac bench: 74.7, 72.6 and 76.5 degrees, 0.54, 0.41 and 0.77 uA at 3.2 V).
+
+Clamp reference precharge
+  A PMOS precharge of the clamp's filtered reference had only vbg of gate drive, so through 11.7 Mohm
+  the reference stayed 0.19 V low and the clamp sank 57 uA at 2.5 V. Fix: an NMOS pass device driven
+  from an inverted ref_ok.
+
+Steady operating point of the small-signal benches
+  Newton fails on the closed regulator loop even from nodesets (a singular matrix in the rppd model),
+  so regulator_ac, bandgap_ac and noise keep their 300 us pseudo-transient and then run 20 us more,
+  and print their figures only if no state node moves by more than 0.1 mV. The drift was below 1 nV
+  at typical.
 
 Domain crossings
 ----------------
@@ -188,10 +288,13 @@ Undervoltage fall trip too low
   trim segment in the divider.
 
 Undervoltage trip at slow_cold
-  The detector trips on a threshold voltage, so its rising trip moves from 1.13 V at typical to
-  1.27 V at slow_cold (supervisor bench). That is above the 1.1 to 1.2 V at which active rectification
-  must start and close to the passive rail at slow_cold. Not fixed yet; it is listed with the corners.
+  The detector trips on a threshold voltage, so its rising trip moves from 1.12 V at typical to
+  1.27 V at slow_cold, while the passive rail at slow_cold reached only 1.17 V in the start-up run, so
+  the chip never went active there (design review, DR14). The supervisor bench now prints the passive
+  rail and the margin at a 2.0 V, 10 uA carrier. Its hold-and-release figure at slow_cold (1.335 V,
+  margin 70 mV) disagrees with the start-up run and is not trusted yet. Not fixed; listed.
 
 Bench control language
-  In a ``.control`` block ``<`` and ``>`` are read as redirection and ``{vdd}`` is not substituted.
+  Vectors made with ``let`` before a ``tran`` belong to the plot that was current then, and are not
+  found after it, so the recovery bench computes its dip times again after the run. In a ``.control`` block ``<`` and ``>`` are read as redirection and ``{vdd}`` is not substituted.
   The benches use ``lt`` and ``gt``, and read supply values from a source node or a ``.csparam``.

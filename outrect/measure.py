@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 CARRIER_HZ = 10e6
+RAIL_DRIFT_LIMIT = 5e-3
 
 
 class MeasureError(ValueError):
@@ -59,29 +60,54 @@ def mean_power(t, v, i, start, end):
     return mean_over(t, v * i, start, end)
 
 
-def efficiency(t, v_ac, i_ac, v_rail, i_out, v_reservoir, c_reservoir, start, cycles,
+def cycle_mean(t, y, start, frequency=CARRIER_HZ):
+    """Mean of y over the one carrier cycle that begins at start."""
+    return mean_over(t, y, start, start + 1 / frequency)
+
+
+def efficiency(t, v_ac, i_ac, v_rail, i_out, i_hold, v_reservoir, c_reservoir, start, cycles,
                frequency=CARRIER_HZ):
     """Rectifier efficiency over whole carrier cycles, in percent.
 
     The input is the power into the ac terminals (v_ac times the tank current i_ac). The output is
-    the power that the rail delivers to everything but the rectifier's own control supply (i_out),
-    plus the reservoir's change of stored energy over the window. The control current is
-    therefore a loss, because it never appears in i_out.
+    the power that the rail delivers to everything but the rectifier's own control supply (i_out)
+    and to the bench source that holds it (i_hold), plus the reservoir's change of stored energy.
+    The control current is therefore a loss, because it never appears in i_out. The stored energy
+    is the mean over the first and over the last cycle of the window, because the ripple's shape
+    moves with the code and two point samples would read it as a change of charge.
     """
-    t, v_ac, i_ac, v_rail, i_out, v_reservoir = _check_trace(
-        t, v_ac, i_ac, v_rail, i_out, v_reservoir, name="efficiency")
+    t, v_ac, i_ac, v_rail, i_out, i_hold, v_reservoir = _check_trace(
+        t, v_ac, i_ac, v_rail, i_out, i_hold, v_reservoir, name="efficiency")
     if c_reservoir <= 0:
         raise MeasureError("efficiency: reservoir capacitance must be positive")
+    if cycles < 2:
+        raise MeasureError("efficiency: needs at least 2 cycles to average the stored energy")
     start, end = window(t, start, cycles, frequency)
+    last = end - 1 / frequency
+
+    drift = cycle_mean(t, v_rail, last, frequency) - cycle_mean(t, v_rail, start, frequency)
+    if abs(drift) > RAIL_DRIFT_LIMIT:
+        raise MeasureError(f"efficiency: the rail drifts {drift * 1e3:.2f} mV over the window, "
+                           f"more than {RAIL_DRIFT_LIMIT * 1e3:.0f} mV")
 
     p_in = mean_over(t, v_ac * i_ac, start, end)
     if p_in <= 0:
         raise MeasureError(f"efficiency: input power {p_in:.4g} W is not positive "
                            "(tank current sign or terminal order swapped?)")
-    p_load = mean_over(t, v_rail * i_out, start, end)
-    v_first, v_last = np.interp([start, end], t, v_reservoir)
-    p_stored = 0.5 * c_reservoir * (v_last ** 2 - v_first ** 2) / (end - start)
+    p_load = mean_over(t, v_rail * (i_out + i_hold), start, end)
+    energy = 0.5 * c_reservoir * v_reservoir ** 2
+    p_stored = ((cycle_mean(t, energy, last, frequency) - cycle_mean(t, energy, start, frequency))
+                / (last - start))
     return 100.0 * (p_load + p_stored) / p_in
+
+
+def check_done(t_done, start, frequency=CARRIER_HZ, cycles_before=2):
+    """Fail unless the search froze at least cycles_before whole cycles ahead of the window."""
+    if not math.isfinite(t_done) or t_done <= 0:
+        raise MeasureError("done: the search never froze")
+    if t_done > start - cycles_before / frequency:
+        raise MeasureError(f"done: the code froze at {t_done:.4g} s, less than {cycles_before} "
+                           f"cycles before the window at {start:.4g} s")
 
 
 def loss_split(t, parts, start, cycles, frequency=CARRIER_HZ):
@@ -167,7 +193,7 @@ def read_wrdata(path, names):
     return columns
 
 
-EFFICIENCY_COLUMNS = ["vac", "iac", "vrect", "iout", "vres", "ictl",
+EFFICIENCY_COLUMNS = ["vac", "iac", "vrect", "iout", "ihold", "vres", "ictl",
                       "vpa", "ipa", "vpb", "ipb", "vna", "ina", "vnb", "inb"]
 SWITCHES = {"pmos_a": ("vpa", "ipa"), "pmos_b": ("vpb", "ipb"), "nmos_a": ("vna", "ina"), "nmos_b": ("vnb", "inb")}
 
@@ -176,8 +202,8 @@ def efficiency_from_file(path, start, cycles, c_reservoir):
     """Efficiency and loss split from the efficiency bench's wrdata columns."""
     w = read_wrdata(path, EFFICIENCY_COLUMNS)
     t = w["time"]
-    eta = efficiency(t, w["vac"], w["iac"], w["vrect"], w["iout"], w["vres"], c_reservoir,
-                     start, cycles)
+    eta = efficiency(t, w["vac"], w["iac"], w["vrect"], w["iout"], w["ihold"], w["vres"],
+                     c_reservoir, start, cycles)
     parts = {name: (w[v], w[i]) for name, (v, i) in SWITCHES.items()}
     parts["control"] = (w["vrect"], w["ictl"])
     return eta, loss_split(t, parts, start, cycles)

@@ -1,5 +1,7 @@
 // Successive-approximation search of the rectifier's 4-bit turn-off code.
-// When the synchronised pg rises we try each bit from the MSB down: the trial
+// When the synchronised pg rises we first wait WaitCycles clock cycles, so the
+// tank has rung up and the rail has moved most of the way to its settled value,
+// then try each bit from the MSB down: the trial
 // code is applied, two clock cycles pass for the delay line and the early
 // synchroniser, and then nine clock cycles of early are voted. Five or more
 // votes keep the bit. After bit 0 the code freezes and done rises, and a low
@@ -14,6 +16,7 @@ module cal_logic (
     output logic       done
 );
 
+    localparam int WaitCycles = 24;
     localparam int SettleCycles = 2;
     localparam int VoteCycles = 9;
     localparam int Majority = 5;
@@ -38,6 +41,7 @@ module cal_logic (
 
     // Search state
     logic       running;
+    logic [4:0] wait_count;
     logic [1:0] bit_index;
     logic [3:0] cycle_count;
     logic [3:0] votes;
@@ -50,6 +54,7 @@ module cal_logic (
             code        <= '0;
             done        <= 1'b0;
             running     <= 1'b0;
+            wait_count  <= '0;
             bit_index   <= 2'd3;
             cycle_count <= '0;
             votes       <= '0;
@@ -57,9 +62,12 @@ module cal_logic (
             code        <= '0;
             done        <= 1'b0;
             running     <= 1'b0;
+            wait_count  <= '0;
             bit_index   <= 2'd3;
             cycle_count <= '0;
             votes       <= '0;
+        end else if (!running && !done && wait_count != 5'(WaitCycles)) begin
+            wait_count  <= wait_count + 5'd1;
         end else if (!running && !done) begin
             code        <= 4'b1000;
             running     <= 1'b1;

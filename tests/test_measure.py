@@ -25,7 +25,16 @@ def expected_efficiency():
     v1 = cases.V_RES_START + cases.V_RES_SLOPE * START
     v2 = cases.V_RES_START + cases.V_RES_SLOPE * (START + CYCLES * cases.PERIOD)
     p_stored = 0.5 * C_RES * (v2 ** 2 - v1 ** 2) / (CYCLES * cases.PERIOD)
-    return 100 * (cases.V_RAIL * cases.I_OUT + p_stored) / p_in
+    p_out = cases.V_RAIL * (cases.I_OUT + cases.I_HOLD)
+    return 100 * (p_out + p_stored) / p_in
+
+
+def efficiency_of(columns, **change):
+    """Efficiency of the known case's columns, some of them replaced."""
+    w = dict(columns)
+    w.update(change)
+    return measure.efficiency(w["time"], w["vac"], w["iac"], w["vrect"], w["iout"], w["ihold"],
+                              w["vres"], C_RES, START, CYCLES)
 
 
 # Efficiency
@@ -37,7 +46,7 @@ def test_efficiency_known_answer():
 
 def test_efficiency_is_not_peak_power_or_half_cycle():
     eta, _ = measure.efficiency_from_file(CASES / "rectifier_known.txt", START, CYCLES, C_RES)
-    peak_product = 100 * cases.V_RAIL * cases.I_OUT / (cases.V_PEAK * cases.I_PEAK)
+    peak_product = 100 * cases.V_RAIL * (cases.I_OUT + cases.I_HOLD) / (cases.V_PEAK * cases.I_PEAK)
     assert abs(eta - peak_product) > 10
     assert abs(eta - expected_efficiency() / 2) > 10
 
@@ -45,15 +54,55 @@ def test_efficiency_is_not_peak_power_or_half_cycle():
 def test_reservoir_energy_counts():
     # the ramp adds 23.5 uW to 2 mW out, about 0.8 points
     eta, _ = measure.efficiency_from_file(CASES / "rectifier_known.txt", START, CYCLES, C_RES)
-    without = 100 * cases.V_RAIL * cases.I_OUT / (cases.V_PEAK * cases.I_PEAK / 2)
+    without = 100 * cases.V_RAIL * (cases.I_OUT + cases.I_HOLD) / (cases.V_PEAK * cases.I_PEAK / 2)
     assert eta - without == pytest.approx(0.78, abs=0.05)
 
 
 def test_swapped_tank_current_sign_fails():
     w = measure.read_wrdata(CASES / "rectifier_known.txt", measure.EFFICIENCY_COLUMNS)
     with pytest.raises(MeasureError, match="not positive"):
-        measure.efficiency(w["time"], w["vac"], -w["iac"], w["vrect"], w["iout"], w["vres"],
-                           C_RES, START, CYCLES)
+        efficiency_of(w, iac=-w["iac"])
+
+
+def test_held_rail_current_counts_as_output():
+    # 0.2 mA into the holding source at 2.5 V is 0.5 mW of 3 mW, about 16.7 points
+    w = measure.read_wrdata(CASES / "rectifier_known.txt", measure.EFFICIENCY_COLUMNS)
+    with_hold = efficiency_of(w)
+    without = efficiency_of(w, ihold=np.zeros_like(w["ihold"]))
+    assert with_hold - without == pytest.approx(16.67, abs=0.05)
+
+
+def test_stored_energy_averages_whole_cycles():
+    # the ripple grows from 2 to 12 mV with its peak on each cycle's first sample, so point
+    # samples would read about 7.7 points of stored energy that isn't there
+    eta, _ = measure.efficiency_from_file(CASES / "rectifier_ripple.txt", START, CYCLES, C_RES)
+    flat = 100 * cases.V_RAIL * (cases.I_OUT + cases.I_HOLD) / (cases.V_PEAK * cases.I_PEAK / 2)
+    assert eta == pytest.approx(flat, abs=0.05)
+    w = measure.read_wrdata(CASES / "rectifier_ripple.txt", measure.EFFICIENCY_COLUMNS)
+    v1, v2 = np.interp([START, START + CYCLES * cases.PERIOD], w["time"], w["vres"])
+    point = 0.5 * C_RES * (v2 ** 2 - v1 ** 2) / (CYCLES * cases.PERIOD)
+    assert 100 * point / (cases.V_PEAK * cases.I_PEAK / 2) > 5
+
+
+@pytest.mark.parametrize("drift", [6e-3, -6e-3])
+def test_rail_drift_over_the_window_fails(drift):
+    w = measure.read_wrdata(CASES / "rectifier_known.txt", measure.EFFICIENCY_COLUMNS)
+    ramp = cases.V_RAIL + drift * (w["time"] - START) / ((CYCLES - 1) * cases.PERIOD)
+    with pytest.raises(MeasureError, match="drifts"):
+        efficiency_of(w, vrect=ramp)
+    small = cases.V_RAIL + 0.8 * drift * (w["time"] - START) / ((CYCLES - 1) * cases.PERIOD)
+    assert efficiency_of(w, vrect=small) > 0
+
+
+def test_done_must_come_two_cycles_before_the_window():
+    window_start = 5e-6
+    measure.check_done(window_start - 2 * cases.PERIOD, window_start)
+    with pytest.raises(MeasureError, match="less than 2"):
+        measure.check_done(window_start - 1.5 * cases.PERIOD, window_start)
+    with pytest.raises(MeasureError, match="never froze"):
+        measure.check_done(-1.0, window_start)
+    with pytest.raises(MeasureError, match="never froze"):
+        measure.check_done(float("nan"), window_start)
 
 
 def test_window_must_be_whole_cycles_inside_trace():

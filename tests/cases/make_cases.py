@@ -13,21 +13,28 @@ CYCLES = 6
 # Known rectifier: sinusoidal terminals, flat rail, ramping reservoir
 V_PEAK, I_PEAK = 3.0, 2.0e-3          # 3 mW into the terminals
 V_RAIL, I_OUT = 2.5, 0.8e-3           # 2 mW out of the rail
+I_HOLD = 0.2e-3                       # into the bench source that holds the rail, 0.5 mW
 V_RES_START, V_RES_SLOPE = 2.5, 2e3   # V/s, so 4.7 nF stores 23.5 uW more
+RIPPLE_START, RIPPLE_END = 2e-3, 12e-3   # ripple amplitude at the reservoir, growing over the trace
 I_CTL = 100e-6
 SWITCH_DROP = 0.05
 PULSE_SIDE_A, PULSE_SIDE_B = 10e-3, 6e-3   # unequal, so a swapped pair shows
 NMOS_DROP = 0.02
 
 
-def rectifier_columns():
+def rectifier_columns(ripple=False):
     t = np.arange(CYCLES * POINTS + 1) * PERIOD / POINTS
     phase = 2 * np.pi * t / PERIOD
     vac = V_PEAK * np.sin(phase)
     iac = I_PEAK * np.sin(phase)
     vrect = np.full_like(t, V_RAIL)
     iout = np.full_like(t, I_OUT)
+    ihold = np.full_like(t, I_HOLD)
     vres = V_RES_START + V_RES_SLOPE * t
+    if ripple:
+        # a ripple at its peak on every cycle's first sample, so point samples read its growth
+        amplitude = RIPPLE_START + (RIPPLE_END - RIPPLE_START) * t / t[-1]
+        vres = V_RES_START + amplitude * np.cos(phase)
     ictl = np.full_like(t, I_CTL)
     # each switch conducts a flat pulse over 8 of the 64 samples of its cycle
     within = (t % PERIOD) / PERIOD
@@ -38,7 +45,7 @@ def rectifier_columns():
     # each NMOS carries the return current of the other side's pulse
     vna, ina = NMOS_DROP * on2, PULSE_SIDE_B * on2
     vnb, inb = NMOS_DROP * on1, PULSE_SIDE_A * on1
-    return t, [vac, iac, vrect, iout, vres, ictl, vsw1, isw1, vsw2, isw2, vna, ina, vnb, inb]
+    return t, [vac, iac, vrect, iout, ihold, vres, ictl, vsw1, isw1, vsw2, isw2, vna, ina, vnb, inb]
 
 
 def write(name, t, signals):
@@ -49,6 +56,7 @@ def write(name, t, signals):
 def main():
     t, signals = rectifier_columns()
     write("rectifier_known.txt", t, signals)
+    write("rectifier_ripple.txt", *rectifier_columns(ripple=True))
     keep = t <= 2.5 * PERIOD
     write("rectifier_short.txt", t[keep], [s[keep] for s in signals])
     (HERE / "rectifier_garbled.txt").write_text(
