@@ -298,3 +298,72 @@ Bench control language
   Vectors made with ``let`` before a ``tran`` belong to the plot that was current then, and are not
   found after it, so the recovery bench computes its dip times again after the run. In a ``.control`` block ``<`` and ``>`` are read as redirection and ``{vdd}`` is not substituted.
   The benches use ``lt`` and ``gt``, and read supply values from a source node or a ``.csparam``.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench ran once outside CI at four crossings of the specification's ranges
+(``make crossings``, benches/offline.toml; schematic; the runs of the commit that added this table):
+slow and cold at the top rail (ss, 3.3 V, -20 C, slow passives), fast and hot at the bottom rail (ff,
+2.0 V, 85 C, fast passives), and passives against transistors (ss, 2.0 V, -20 C with fast passives,
+and ff, 3.3 V, 85 C with slow passives). Each ran at the crossing's own rail with a 1 mA load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Bench
+     - ss, 3.3 V, -20 C
+     - ff, 2.0 V, 85 C
+     - ss, fast passives
+     - ff, slow passives
+   * - trim (range, largest step)
+     - 8.52 ns, **0.61 ns**
+     - **4.62 ns**, 0.36 ns
+     - **5.37 ns**, 0.40 ns
+     - 7.83 ns, **0.57 ns**
+   * - latch (boundary)
+     - **+0.98 ns**
+     - **-0.34 ns**
+     - -0.12 ns
+     - +0.22 ns
+   * - bias_start (ramp, steady release)
+     - 1, **no bias_ok on the steady rail**
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - supervisor (rising trip, passive rail)
+     - **stopped at 0.53 us** ("timestep too small")
+     - 0.94 V, 2.87 V
+     - 1.27 V, 2.99 V
+     - **stopped at 0.61 us**
+   * - reference (vreg error)
+     - 0.34%
+     - 0.09%
+     - 1.28%
+     - 1.08%
+   * - regulator_ac (phase margin)
+     - 88.8 deg
+     - 79.2 deg
+     - **operating point failed**
+     - 85.8 deg
+   * - bandgap_ac (phase margin)
+     - 78.4 deg
+     - 77.1 deg
+     - **operating point failed**
+     - 78.4 deg
+   * - clamp_ac (leak at 3.2 V, rail at 2.5 mA, margin)
+     - 0.41 uA, 3.26 V, 72.6 deg
+     - 0.77 uA, 3.28 V, 77.6 deg
+     - **21.9 uA**, 3.23 V, 74.9 deg
+     - **operating point failed**
+   * - pg_dip (held, clocked load, fall)
+     - 1, 1, 158 ns
+     - 1, 1, 118 ns
+     - 1, 1, 129 ns
+     - 1, 1, 148 ns
+
+Bold entries miss a row or did not run to their end. The trim steps follow the MIM capacitors and the
+rail, so the ladder that holds at the three sign-off corners leaves the range and the step at the
+crossings. The latch's injection balance moves with the rail. The clamp's divider and threshold follow
+the resistor corner. None of these is mended in this step, and each is listed in the open items.
