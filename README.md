@@ -52,9 +52,11 @@ The signoff table of the same run (build/signoff/outrect/spec/table.md) holds ev
 
 At carrier onset every node is at zero. The body diodes of the PMOS switches and the cross-coupled NMOS pair rectify passively and charge the reservoir. Near 1.0 V of rail the bias cell's leaker starts the beta multiplier, and near 1.1 V the vrect-domain supervisor raises en_hv from its undervoltage detector and the bias-valid flag. The comparators then switch actively with code 0000, the earliest turn-off, because the shifters that carry the code from the 1.2 V domain are held low until vcore is present. The bandgap, the LDO and pg come up from the rail.
 
-pg releases the calibration logic. The SAR starts at 1000 and, for each bit, waits two carrier cycles and votes over nine cycles of the latch's early/late result (five or more early keep the bit). After bit 0 the code freezes and done rises, about 4.6 us after pg. A falling pg resets the search to 0000 with the rectifier still active, and the search runs again when pg returns.
+pg releases the calibration logic. It first waits 24 carrier cycles, so the tank has rung up and the rail has moved most of the way to its settled value. The SAR then starts at 1000 and, for each bit, waits two carrier cycles and votes over nine cycles of the latch's early/late result (five or more early keep the bit). After bit 0 the code freezes and done rises, about 7.0 us after pg. A falling pg resets the search to 0000 with the rectifier still active, and the search runs again when pg returns.
 
-Each comparator turns its switch on when ac rises above vrect and off a little ahead of the current zero crossing. The coded delay line then adds 0.4 ns a step. The latch samples ac1 against vrect about 1 ns after side A's gate crossing, auto-zeroed during conduction, and holds its result to the next cycle.
+Each comparator turns its switch on when ac rises above vrect and off a little ahead of the current zero crossing. The delay line then adds a fixed stage, whose delay grows with the rail and with process speed as the comparator's need does, and a coded ladder of about 0.4 ns a step, so code 0 still conducts for most of the window and the typical optimum lies near code 8. The latch samples ac1 against vrect a short, fixed time after side A's gate crossing, auto-zeroed during conduction, and holds its result to the next cycle.
+
+The rail has no upper bound from the link, so rail_clamp, an NMOS shunt under a low-gain stage of the divided rail against a filtered vbg, holds it under 3.3 V when the load falls. It is enabled by ref_ok and draws under 1 uA below 3.2 V. ref_ok itself trips near 90% of vbg at every temperature, from a separate delta-VBE cell with a PTAT drop. pg_comp reads fb through a 0.3 us filter, so a burst of logic current on vreg does not drop pg.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
