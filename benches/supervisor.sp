@@ -51,6 +51,7 @@ xload2_n lu2_load lu2_out 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 * passive start of the rectifier core at the carrier that holds {vdd} actively
 .param amp=0 enable=1 hold=1 keep=1 release=0.5u passive_load=0 hold_level={vdd}
 .csparam release_cs={release}
+.csparam vdd_cs={vdd}
 vcar pcar pac2 sin(0 {amp} 10meg)
 rcar pcar pn1 5
 lcar pn1 pn2 1u
@@ -147,8 +148,9 @@ let t_c = release_cs + 300n
 let t_d = release_cs + 400n
 let amps = vector(3)
 let slopes = vector(2)
-let amps[0] = 0.3
-let amps[1] = 0.4
+* first amplitudes scale with the rail: 0.3 V holds about 2 V, and the pair brackets the answer
+let amps[0] = 0.15 * vdd_cs
+let amps[1] = 0.2 * vdd_cs
 let n = 0
 alterparam keep = 0
 while n lt 2
@@ -169,6 +171,11 @@ while n lt 2
   let s = slopes[n]
   echo "servo amp $&a slope $&s V/s"
   let n = n + 1
+end
+* both amplitudes below the rail leave the same slope, and the secant would have no meaning
+if abs(slopes[1] - slopes[0]) lt 0.05 * abs(slopes[0])
+  echo "supervisor: the carrier did not reach the rail at either amplitude"
+  quit 1
 end
 let amps[2] = amps[1] - slopes[1] * (amps[1] - amps[0]) / (slopes[1] - slopes[0])
 let a = amps[2]
