@@ -33,7 +33,7 @@ alterparam step_up = 3u
 alterparam preset = $&preset_value
 alterparam hold = 2u
 reset
-tran 1n 9u
+tran 1n 9u 0 0.2n
 
 meas tran vreg_before find v(vreg) at=3u
 meas tran vreg_low min v(vreg) from=3u to=6u

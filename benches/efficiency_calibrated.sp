@@ -29,7 +29,7 @@ let servo_first = 0.5
 alterparam preset = $&preset_value
 alterparam hold = 1
 reset
-tran 0.5n 10u
+tran 0.5n 10u 0 0.2n
 let t_done = -1
 meas tran t_done when v(done)=0.6 rise=1
 meas tran code_bit0 find v(code0) at=10u

@@ -37,7 +37,7 @@ alterparam preset = $&preset_value
 alterparam hold = 1
 alterparam running = 1
 reset
-tran 0.5n 10u
+tran 0.5n 10u 0 0.2n
 .endc
 .include $ROOT/benches/efficiency_write.inc
 .end

@@ -36,7 +36,7 @@ alterparam dip_length = $&dip_cs
 reset
 let dip_end = 8u + dip_cs
 let t_stop = dip_end + 12u
-tran 1n $&t_stop
+tran 1n $&t_stop 0 0.2n
 let dip_end = 8u + dip_cs
 let t_stop = dip_end + 12u
 

@@ -37,7 +37,7 @@ alterparam release = 3u
 alterparam preset = $&preset_value
 alterparam hold = 2u
 reset
-tran 1n 16u
+tran 1n 16u 0 0.2n
 
 meas tran vrect_before avg v(vrect) from=2.8u to=3u
 meas tran vrect_max max v(vrect) from=3u to=16u

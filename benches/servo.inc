@@ -12,7 +12,7 @@ alterparam servo_ratio = 1.2
 let amp_now = servo_first
 alterparam amp = $&amp_now
 reset
-tran 1n 4.6u
+tran 1n 4.6u 0 0.2n
 meas tran servo_low avg i(vpreset) from=2.2u to=3u
 meas tran servo_high avg i(vpreset) from=3.8u to=4.6u
 let amp_v = servo_first * (1 + 0.2 * servo_low / (servo_low - servo_high))

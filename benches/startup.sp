@@ -29,7 +29,7 @@ let servo_first = 0.3
 * the measured run starts from the zero state
 alterparam running = 0
 reset
-tran 1n 16u uic
+tran 1n 16u 0 0.2n uic
 
 * power-good after carrier onset at t = 0
 meas tran pg_delay when v(pg)=0.6 rise=1

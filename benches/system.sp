@@ -34,7 +34,7 @@ let servo_first = 0.5
 * the measured run starts from the zero state
 alterparam running = 0
 reset
-tran 1n 20u uic
+tran 1n 20u 0 0.2n uic
 
 * start-up and first calibration
 let t_pg = -1

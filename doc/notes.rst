@@ -44,19 +44,26 @@ Run time of the whole circuit
   at the slow setting. The timelines were cut to fit: the system bench runs 28 us after its servo, the
   start-up bench 16 us, droop 15 us and the efficiency runs 11 us and 7 us.
 
+Supervisor servo at the top rail
+  The shifter row runs the supervisor bench at 3.3 V and 1 mA, where carrier amplitudes of 0.3 and
+  0.4 V never reached the rail. Both slopes came out the same, the secant gave 96 V, and the passive
+  run stopped with "timestep too small" at 0.62 us, so the row had no value. Fix: the first
+  amplitudes scale with the rail (0.15 and 0.2 times it), and a servo whose two slopes agree within 5%
+  fails with its own message. The fast_hot runs then passed at both rails (signoff sim, schematic).
+
 npn13G2 stopped the whole-circuit runs
-  With trapezoidal integration at reltol 1e-3 the whole-circuit runs stop with "timestep too small",
-  naming an npn13G2 unit of the bandgap. Gear at reltol 1e-3 stopped on the same device, and gear at
-  reltol 1e-4 passed but is 1.9 times slower. The tool notes trace the stops to the comparators' arm
-  latch node al, which crept up on a 1 uA pull-up before the latch snapped. A regenerative pull-up now
-  snaps al (design review, DR26), but the droop run at typical still stopped: its servo at 7.10 us and
-  its measured run at 3.40 us, now 2.3 to 2.5 ns after a half-cycle boundary instead of 47.7 to 49.8 ns
-  into one (signoff sim, schematic). So al's ramp is not the whole cause, and the stop is still open.
-  A 0.1 ns step cap carried stopped runs to their end in the tool notes' study, but a held-rail run of
-  7.5 us at typical with the cap took 21 minutes (90632 time points, about 17 s a carrier cycle with
-  eight runs on the machine) against about 7.5 s a cycle without it, which would take CI past its
-  90 minutes. The benches therefore run without the cap, and a run that stops gives no figure; its rows
-  are listed with the stop.
+  With trapezoidal integration at reltol 1e-3 the whole-circuit runs stopped with "timestep too small",
+  naming an npn13G2 unit of the bandgap. The npn is only the device that ngspice names last. Replaying
+  the stops with every node saved (signoff sim, schematic) showed the bandgap quiet and one comparator's
+  arm latch snapping at each stop: in the fast_hot servo at 2.0 V (0.642 us), al rose from 0.81 to
+  0.90 V while aln fell from 1.84 to 1.38 V on 1 ns steps, and in the fast_hot efficiency run at 2.5 V
+  (3.600 us, 49.5 ns into a half-cycle) aln fell from 1.76 to 1.04 V on 0.2 to 0.33 ns steps, with the
+  other side's delay ramp rising at the same time. The regenerative pull-up on al (design review, DR26)
+  had only moved the stop. Raising itl4 to 200, trtol to 2 or adding rshunt left the same stops or moved
+  them. Two changes removed them. A 30 fF MIM capacitor on aln spreads the snap over about 1 ns, which
+  the fast_hot servo then passed, and a 0.2 ns step cap on every whole-circuit tran carried the
+  efficiency run past its stop, about 14% slower than without the cap. The arm has tens of
+  nanoseconds of margin before the next turn-on, so the slower aln costs nothing. Both are kept.
 
 Efficiency runs in different states
   An earlier trapezoidal run measured 73.7% at the calibrated code 13 and 77.5% and 77.1% at codes 12

@@ -310,6 +310,10 @@ C {lab_pin.sym} 1240 2220 0 0 {name=l200 lab=aln}
 C {lab_pin.sym} 1280 2250 0 0 {name=l201 lab=al}
 C {lab_pin.sym} 1280 2220 0 0 {name=l202 lab=vctl}
 T {snaps al high, MN8 overrides} 1300 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2220 0 0 {name=C2 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2190 0 0 {name=l203 lab=aln}
+C {lab_pin.sym} 1680 2250 0 0 {name=l204 lab=vss}
+T {30 fF: the snap takes about 1 ns, which the solver resolves} 1720 2160 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=ac}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vrect}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=vctl}
