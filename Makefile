@@ -6,8 +6,8 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim system test pytest signoff clean
-all: netlists cosim
+.PHONY: all netlists layout cosim system test pytest signoff clean
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,18 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/spice $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Drawn blocks, each from its own Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/rect_delay.gds
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/gds/$*.log"; exit 1; }
 
 include rtl/cosim.mk
 

@@ -334,10 +334,6 @@ C {lab_pin.sym} 1240 2540 0 0 {name=l208 lab=dn}
 C {lab_pin.sym} 1280 2570 0 0 {name=l209 lab=out}
 C {lab_pin.sym} 1280 2540 0 0 {name=l210 lab=vctl}
 T {logic, L for rail} 1300 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2540 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1680 2510 0 0 {name=l211 lab=vbn}
-C {lab_pin.sym} 1680 2570 0 0 {name=l212 lab=vss}
-T {bias line estimate} 1720 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2540 0 0 {name=MP25 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2510 0 0 {name=l213 lab=vctl}
 C {lab_pin.sym} 2080 2540 0 0 {name=l214 lab=dn}
@@ -401,10 +397,6 @@ T {fixed ramp unit, 5 uA} 2980 2800 0 0 0.2 0.2 {}
 T {The fixed stage on rampf trips near vctl-Vtp, so its delay grows with the rail and the
 process speed, as the comparator's need for added delay does. Its own mirror keeps the
 snap of rampf off pb, which slowed the ladder by about 5%.} 0 3120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2860 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 420 2830 0 0 {name=l255 lab=ramp}
-C {lab_pin.sym} 420 2890 0 0 {name=l256 lab=vss}
-T {ramp line estimate} 460 2800 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -380 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=vctl}
