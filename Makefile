@@ -2,11 +2,12 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout cosim system test pytest signoff clean
+.PHONY: all netlists layout layout_png cosim system test pytest signoff clean
 all: netlists layout cosim
 
 netlists: $(NETLISTS)
@@ -31,6 +32,10 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/gds/$*.log"; exit 1; }
 
+# Snapshot for the design notes, committed
+layout_png: build/gds/rect_delay.gds
+	$(PYTHON_EXE) layout/snapshot.py $< doc/rect_delay_layout.png 1400
+
 include rtl/cosim.mk
 
 system: all
@@ -39,8 +44,11 @@ system: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn delay line has its own analog configuration
+CONFIGS := signoff/outrect.toml signoff/rect_delay.toml
+
 signoff: all
-	signoff run signoff/outrect.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all pytest signoff
 

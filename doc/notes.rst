@@ -367,3 +367,105 @@ Bold entries miss a row or did not run to their end. The trim steps follow the M
 rail, so the ladder that holds at the three sign-off corners leaves the range and the step at the
 crossings. The latch's injection balance moves with the rail. The clamp's divider and threshold follow
 the resistor corner. None of these is mended in this step, and each is listed in the open items.
+
+Layout of rect_delay
+--------------------
+
+The delay line is drawn by layout/rect_delay.tcl, which ``make layout`` runs through Magic to write
+build/gds/rect_delay.gds, and its drawn checks run in signoff/rect_delay.toml. The PMOS and NMOS
+devices sit in two rows on either side of a metal4 channel with one track a net. NMOS terminals reach
+their tracks on metal3 and PMOS terminals on metal5, so the rows never compete for a column. The
+ramp sources (MP3 to MP10 around their reference MP2) and the ladder switches have a dummy at each
+end. The MIM units of a bit share one bottom plate, and the four groups sit below their switches
+under one topmetal1 sheet for ramp. The substrate ring and a tap strip under the NMOS row are vss,
+and the strip above the PMOS row is vctl. Figures in this section come from the extracted layout
+unless they say otherwise.
+
+.. image:: rect_delay_layout.png
+   :width: 100%
+
+Gate pads of the generated devices
+  The first drawn layout had 258 Metal2 spacing errors (M2.b) and 33, 106 and 106 minimum-area
+  errors on Metal2, Metal3 and Metal4 (M2.d, M3.d, M4.d) in the kit's KLayout deck. Magic's device
+  generator widens the Metal2 gate pad of an L = 0.5 um device to 0.88 um, which leaves it 0.15 um
+  from the drain and source pads, and our via pads of 0.2 by 0.3 um were under the 0.144 um2 minimum.
+  Fix: the devices are generated with viagate 0, each gate gets its own via1 on a 0.3 um Metal1
+  patch, and every via pad is 0.2 by 0.75 um along its own column.
+
+Tie enclosure in the PMOS well
+  The tap strip ended 0.6 um inside the NWell, against the 0.62 um that NW.e1 asks for a tie inside
+  ThickGateOx. Fix: the strip stops 0.8 um short of the well's ends, and the well reaches 0.82 um
+  past its top.
+
+Stale cells in Magic
+  A second run of the script gave an Activ notch (Act.b) along the whole tap strip. Magic's ``load``
+  found the previous run's rect_delay.mag in its working folder and painted the new layout over the
+  old one, whose strip was 0.2 um longer. Fix: the script empties build/gds/mag before it loads the
+  cell.
+
+Coupled bottom plates
+  The first layout ran b0 to b3 and ramp as neighbouring metal4 tracks under a row of 15 capacitors,
+  about 80 um long. The extracted netlist had 33 to 37 fF between neighbouring tracks, against about
+  20 fF a unit, and the trim bench gave a largest step of 1.34 ns at tt. With the units grouped by bit
+  but the plates still fed from channel tracks, the step was 0.53 to 0.60 ns, because the fixed wiring
+  of each b net (4 to 8 fF to vss) takes a larger share of a small bit's capacitance when its switch
+  is off. Fix: each switch gathers its drains on a metal3 bar under it and drops straight onto its own
+  group's plate, with the switches spaced to stand over their groups. The b nets now carry 2.6, 3.9,
+  5.9 and 9.4 fF of wiring, close to their weights.
+
+Fixed delay after extraction
+  The extracted delay line keeps the ladder's range and steps but is about 4.6 ns slower at every
+  code. The wiring adds 58 fF to ramp, against the 15 fF estimate it replaces, and 20 fF to rampf,
+  which had none, besides smaller loads on fd, dn and inb. The fixed stage is not shortened here, so
+  the typical optimum moves towards code 0 on the extracted view. The table compares the trim bench
+  on both views (``signoff sim signoff/outrect.toml trim --corner C``, which takes the extracted
+  netlist, and the same with ``--schematic``). The schematic rows at slow_cold and fast_hot were run
+  without the estimated wire loads, which shift the delay by 0.37 ns at tt and leave the range and
+  the steps alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, view
+     - Delay at code 0
+     - Range
+     - Largest step
+     - Monotonic
+   * - tt, schematic with wire estimates
+     - 6.12 ns
+     - 6.31 ns
+     - 0.465 ns
+     - yes
+   * - tt, schematic without them
+     - 5.75 ns
+     - 6.32 ns
+     - 0.465 ns
+     - yes
+   * - tt, extracted
+     - 10.76 ns
+     - 6.70 ns
+     - 0.481 ns
+     - yes
+   * - slow_cold, schematic without wire estimates
+     - 5.17 ns
+     - 6.57 ns
+     - 0.482 ns
+     - yes
+   * - slow_cold, extracted
+     - 9.92 ns
+     - 7.00 ns
+     - **0.504 ns**
+     - yes
+   * - fast_hot, schematic without wire estimates
+     - 6.99 ns
+     - 6.41 ns
+     - 0.470 ns
+     - yes
+   * - fast_hot, extracted
+     - 12.87 ns
+     - 6.83 ns
+     - 0.490 ns
+     - yes
+
+The unit step is about 10% larger on the extracted view, which takes the largest step at slow_cold
+just past its 0.5 ns limit. It is listed in the open items.

@@ -90,21 +90,33 @@ set nmos_row {
 }
 
 # Ladder capacitors: units of one bit share a bottom plate, and the bits sit side by side
-set cap_groups {{b3 4 2} {b2 2 2} {b1 1 2} {b0 1 1}}
+# in the order of their switches, each switch centred over its own group
+set cap_groups {{b0 1 1} {b1 1 2} {b2 2 2} {b3 4 2}}
+set switch_bit {MN4 b0 MN5 b1 MN6 b2 MN7 b3}
 
-# Channel tracks from the bottom (NMOS side) up. The capacitor drops leave the b and
-# ramp tracks downwards on metal5, so these tracks lie below every PMOS net.
+# Channel tracks from the bottom (NMOS side) up. The top plates rise to ramp on metal5,
+# so ramp lies below every other PMOS net.
 set tracks {
-    vss b3 b2 b1 b0 ramp c0 c1 c2 c3 in inb vbn out dn
+    vss ramp c0 c1 c2 c3 in inb vbn out dn
     s0 s1 s2 s3 sb0 sb1 sb2 sb3 fd rampf pbf pb vctl
 }
-set quiet {b0 b1 b2 b3 ramp dn fd rampf}
+set quiet {ramp dn fd rampf}
 set ports {in out vctl vss vbn c0 c1 c2 c3}
+
+set unit_cap 3.45
+set unit_pitch [expr {$unit_cap + 1.2}]
+set group_gap 1.0
+set x 0.0
+foreach group $cap_groups {
+    lassign $group net columns rows
+    dict set group_center $net [expr {$x + $columns * $unit_pitch / 2.0}]
+    set x [expr {$x + $columns * $unit_pitch + $group_gap}]
+}
+set array_width [expr {$x - $group_gap}]
 
 set track_pitch 0.6
 set track_width 0.3
 set rail_width 1.5
-set unit_cap 3.45
 
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -143,7 +155,8 @@ proc place_device {entry x y_edge align} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Each terminal becomes {net x y side}: y is the via end facing the channel
+# Each terminal becomes {net x y kind}: y is the via at the end facing the channel,
+# except for the ladder drains, which take the far end towards their capacitors
 proc device_terminals {entry bbox} {
     lassign $entry name type w l nf drain gate source
     lassign $bbox x1 y1 x2 y2
@@ -156,7 +169,11 @@ proc device_terminals {entry bbox} {
         set net [expr {$i % 2 == 0 ? $drain : $source}]
         set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
         set y [expr {$cy + $sign * ($w / 2.0 - 0.18)}]
-        lappend terminals [list $net [snap $x] [snap $y] diffusion]
+        if {$net in {b0 b1 b2 b3}} {
+            lappend terminals [list $net [snap $x] [snap [expr {2 * $cy - $y}]] plate $y1]
+        } else {
+            lappend terminals [list $net [snap $x] [snap $y] diffusion]
+        }
     }
     set x [expr {$cx + (0.5 - $nf / 2.0) * $pitch}]
     set y [expr {$cy + $sign * ($w / 2.0 + 0.22)}]
@@ -166,7 +183,7 @@ proc device_terminals {entry bbox} {
 
 proc place_row {row y_edge align} {
     set x 0.0
-    global device_box
+    global device_box switch_bit group_center array_left
     set bboxes {}
     set terminals {}
     set taps {}
@@ -177,6 +194,20 @@ proc place_row {row y_edge align} {
             continue
         }
         set bbox [place_device $entry $x $y_edge $align]
+        set name [lindex $entry 0]
+        if {[dict exists $switch_bit $name]} {
+            lassign $bbox x1 y1 x2 y2
+            set offset [dict get $group_center [dict get $switch_bit $name]]
+            if {![info exists array_left]} {
+                set array_left [snap [expr {($x1 + $x2) / 2.0 - $offset}]]
+            }
+            set left [snap [expr {$array_left + $offset - ($x2 - $x1) / 2.0}]]
+            if {$left < $x1} {error "$name does not fit over its capacitor group"}
+            select cell $name
+            move to $left $y1
+            set bbox [box values]
+            select clear
+        }
         lappend bboxes $bbox
         dict set device_box [lindex $entry 0] $bbox
         lappend terminals {*}[device_terminals $entry $bbox]
@@ -190,26 +221,22 @@ proc place_row {row y_edge align} {
 # Timing nodes get wider spacing to keep their coupling down
 set rail_gap 0.45
 set quiet_gap 0.9
-set y [expr {$rail_width / 2.0}]
-set previous vss
+set y 0.0
+set previous ""
 foreach net $tracks {
-    if {$net eq "vss"} {
-        dict set track_y vss 0.0
-        dict set track_w vss $rail_width
-        continue
-    }
-    set width [expr {$net eq "vctl" ? $rail_width : $track_width}]
+    set width [expr {$net in {vss vctl} ? $rail_width : $track_width}]
     set gap [expr {$track_pitch - $track_width}]
     if {$previous in {vss vctl} || $net in {vss vctl}} {set gap $rail_gap}
     if {$previous in $quiet || $net in $quiet} {set gap $quiet_gap}
+    if {$previous eq ""} {set gap 0.0}
     set center [expr {$y + $gap + $width / 2.0}]
     dict set track_y $net [snap $center]
     dict set track_w $net $width
     set y [expr {$center + $width / 2.0}]
     set previous $net
 }
-set channel_bottom [expr {-$rail_width / 2.0 - 1.0}]
-set channel_top [expr {[dict get $track_y vctl] + $rail_width / 2.0 + 1.0}]
+set channel_bottom -1.0
+set channel_top [expr {$y + 1.0}]
 
 lassign [place_row $nmos_row [snap $channel_bottom] top] nmos_boxes nmos_terminals nmos_taps nmos_end
 lassign [place_row $pmos_row [snap $channel_top] bottom] pmos_boxes pmos_terminals pmos_taps pmos_end
@@ -276,7 +303,12 @@ proc extend_span {net x} {
 }
 
 foreach terminal $nmos_terminals {
-    lassign $terminal net x y kind
+    lassign $terminal net x y kind bottom
+    if {$kind eq "plate"} {
+        dict lappend plate_x $net $x
+        dict set plate_y $net [list $y $bottom]
+        continue
+    }
     stub_nmos $net $x $y $kind
     extend_span $net $x
 }
@@ -290,8 +322,6 @@ foreach terminal $pmos_terminals {
 
 set ptap_y [snap [expr {$nmos_bottom - 1.0}]]
 set ntap_y [snap [expr {$pmos_top + 1.0}]]
-set unit_pitch [expr {$unit_cap + 1.2}]
-set group_gap 1.0
 set array_top [expr {$ptap_y - 2.0}]
 set array_bottom [expr {$array_top - 2 * $unit_pitch}]
 set margin 2.0
@@ -329,12 +359,6 @@ foreach x $pmos_taps {
 
 # Capacitor array below the ladder switches
 
-set ladder_left [lindex [dict get $device_box DN1] 0]
-set ladder_right [lindex [dict get $device_box DN2] 2]
-set columns 0
-foreach group $cap_groups {incr columns [lindex $group 1]}
-set array_width [expr {$columns * $unit_pitch + ([llength $cap_groups] - 1) * $group_gap}]
-set array_left [snap [expr {($ladder_left + $ladder_right - $array_width) / 2.0}]]
 set array_right [expr {$array_left + $array_width}]
 
 proc drop {net x y_from} {
@@ -349,7 +373,6 @@ set x $array_left
 set index 0
 foreach group $cap_groups {
     lassign $group net columns rows
-    set group_left $x
     for {set column 0} {$column < $columns} {incr column} {
         for {set row 0} {$row < $rows} {incr row} {
             incr index
@@ -360,9 +383,26 @@ foreach group $cap_groups {
             select clear
         }
     }
-    set x [expr {$x + $columns * $unit_pitch}]
-    drop $net [expr {($group_left + $x) / 2.0}] [expr {$array_top - 0.6}]
-    set x [expr {$x + $group_gap}]
+    set x [expr {$x + $columns * $unit_pitch + $group_gap}]
+}
+
+# Each switch gathers its drains on a metal3 bar under it and drops straight onto its plate
+dict for {net xs} $plate_x {
+    lassign [dict get $plate_y $net] y_via bottom
+    set y_bar [expr {$bottom - 0.4}]
+    set x_drop [snap [expr {$array_left + [dict get $group_center $net]}]]
+    foreach x $xs {
+        cut via2 $x $y_via
+        rect metal3 [expr {$x - 0.1}] [expr {$y_bar - 0.15}] [expr {$x + 0.1}] [expr {$y_via + 0.15}]
+    }
+    set low [expr {min($x_drop, [tcl::mathfunc::min {*}$xs])}]
+    set high [expr {max($x_drop, [tcl::mathfunc::max {*}$xs])}]
+    rect metal3 [expr {$low - 0.15}] [expr {$y_bar - 0.15}] [expr {$high + 0.15}] [expr {$y_bar + 0.15}]
+    set y_land [expr {$array_top - 0.65}]
+    rect metal3 [expr {$x_drop - 0.15}] [expr {$y_land - 0.25}] [expr {$x_drop + 0.15}] $y_bar
+    rect metal4 [expr {$x_drop - 0.3}] [expr {$y_land - 0.3}] [expr {$x_drop + 0.3}] [expr {$y_land + 0.3}]
+    cut via3 $x_drop $y_land
+    cut via4 $x_drop $y_land
 }
 
 # Top plates share one topmetal1 sheet, which drops to the ramp track left of the array

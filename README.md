@@ -77,9 +77,9 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make system` | builds the netlists and the logic's cosim library, then runs the whole circuit at typical (`signoff sim signoff/outrect.toml system --corner tt`) |
-| `make test` | runs the measurement tests (pytest) and then `signoff run signoff/outrect.toml` |
+| `make test` | runs the measurement tests (pytest) and then `signoff run` on signoff/outrect.toml and signoff/rect_delay.toml |
 
-`make` alone builds the leaf netlists from the xschem schematics into build/spice and the Verilator model of cal_logic into build/cosim. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
+`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_delay.tcl through Magic) and the Verilator model of cal_logic into build/cosim. Benches simulate the extracted netlist of a drawn block (`signoff extract signoff/outrect.toml rect_delay` writes it to build/extracted), and `--schematic` on `signoff sim` goes back to the schematic. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification from the benches' printed figures. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason, and that list is printed by CI. It also needs ngspice 45 with its XSPICE code models, xschem, Verilator, Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages of requirements.txt and calls `make test`.
 
@@ -92,8 +92,9 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 | rtl | cal_logic.sv, its cosim wrapper and the Verilator build |
 | benches | ngspice decks, the shared link and servo fragments |
 | outrect | Python measurement code |
-| signoff | outrect.toml, the copied limits, pending |
-| doc | design review table, design notes |
+| layout | Magic script of each drawn block, KLayout snapshot script |
+| signoff | outrect.toml, rect_delay.toml (drawn checks of the delay line), the copied limits, pending |
+| doc | design review table, design notes, layout snapshot |
 | tests | pytest, with its own waveforms in tests/cases |
 
 ## Benches
