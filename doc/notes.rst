@@ -378,8 +378,8 @@ their tracks on metal3 and PMOS terminals on metal5, so the rows never compete f
 ramp sources (MP3 to MP10 around their reference MP2) and the ladder switches have a dummy at each
 end. The MIM units of a bit share one bottom plate, and the four groups sit below their switches
 under one topmetal1 sheet for ramp. The substrate ring and a tap strip under the NMOS row are vss,
-and the strip above the PMOS row is vctl. Figures in this section come from the extracted layout
-unless they say otherwise.
+and the strip above the PMOS row is vctl. The snapshot below is written by ``make layout_png``.
+Figures in this section come from the extracted layout unless they say otherwise.
 
 .. image:: rect_delay_layout.png
    :width: 100%
@@ -469,3 +469,14 @@ Fixed delay after extraction
 
 The unit step is about 10% larger on the extracted view, which takes the largest step at slow_cold
 just past its 0.5 ns limit. It is listed in the open items.
+
+Whole circuit on the extracted delay lines
+  Once outrect.toml names the layout, every bench simulates both delay lines from the extracted
+  netlist. The held-rail benches first stopped on an ``.ic`` syntax error, because benches/running.inc
+  set the inner nodes of the schematic's MIM instances (xdelaya.xc1.1), which the renumbered extracted
+  devices do not have. Fix: make_running.py leaves the delay lines' device nodes out, and running.inc
+  lost those 30 terms. The system run at tt then froze code 0 in its first search (done at 15.5 us),
+  as the 4.6 ns of extra fixed delay predicts, and stopped with "timestep too small" on a bandgap
+  npn13G2 at 17.65 us (``signoff sim signoff/outrect.toml system --corner tt``, extracted delay
+  lines). The fixed stage has to lose about that much delay before the whole-circuit rows can hold on
+  the extracted view. They are listed in the open items.
