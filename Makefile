@@ -2,12 +2,13 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim system test pytest signoff clean
-all: netlists cosim
+.PHONY: all netlists layout layout_png cosim system test pytest signoff clean
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -19,6 +20,22 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/spice $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# Drawn blocks, each from its own Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/rect_delay.gds
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/gds/$*.log"; exit 1; }
+
+# Snapshot for the design notes, committed
+layout_png: build/gds/rect_delay.gds
+	$(PYTHON_EXE) layout/snapshot.py $< doc/rect_delay_layout.png 1400
+
 include rtl/cosim.mk
 
 system: all
@@ -27,8 +44,11 @@ system: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn delay line has its own analog configuration
+CONFIGS := signoff/outrect.toml signoff/rect_delay.toml
+
 signoff: all
-	signoff run signoff/outrect.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all pytest signoff
 
