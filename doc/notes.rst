@@ -425,7 +425,7 @@ Fixed delay after extraction
   code. The wiring adds 58 fF to ramp, against the 15 fF estimate it replaces, and 20 fF to rampf,
   which had none, besides smaller loads on fd, dn and inb. The fixed stage is not shortened here, so
   the typical optimum moves towards code 0 on the extracted view. The table compares the trim bench
-  on both views (``signoff sim signoff/outrect.toml trim --corner C``, which takes the extracted
+  on both views (``signoff sim signoff/rect_delay.toml trim --corner C``, which takes the extracted
   netlist, and the same with ``--schematic``). The schematic rows at slow_cold and fast_hot were run
   without the estimated wire loads, which shift the delay by 0.37 ns at tt and leave the range and
   the steps alone.
@@ -485,5 +485,7 @@ Whole circuit on the extracted delay lines
   lost those 30 terms. The system run at tt then froze code 0 in its first search (done at 15.5 us),
   as the 4.6 ns of extra fixed delay predicts, and stopped with "timestep too small" on a bandgap
   npn13G2 at 17.65 us (``signoff sim signoff/outrect.toml system --corner tt``, extracted delay
-  lines). The fixed stage has to lose about that much delay before the whole-circuit rows can hold on
-  the extracted view. They are listed in the open items.
+  lines, run without the step cap that the whole-circuit benches now use). The fixed stage has to lose
+  about that much delay before the whole-circuit rows can hold on the extracted view, so outrect.toml
+  does not name the layout yet and the whole circuit is judged with the schematic delay line. The
+  drawn line is judged in signoff/rect_delay.toml, and the gap is listed in the open items.

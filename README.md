@@ -79,7 +79,7 @@ Two commands cover the work:
 | `make system` | builds the netlists and the logic's cosim library, then runs the whole circuit at typical (`signoff sim signoff/outrect.toml system --corner tt`) |
 | `make test` | runs the measurement tests (pytest) and then `signoff run` on signoff/outrect.toml and signoff/rect_delay.toml |
 
-`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_delay.tcl through Magic) and the Verilator model of cal_logic into build/cosim. Benches simulate the extracted netlist of a drawn block (`signoff extract signoff/outrect.toml rect_delay` writes it to build/extracted), and `--schematic` on `signoff sim` goes back to the schematic. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
+`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_delay.tcl through Magic) and the Verilator model of cal_logic into build/cosim. signoff/rect_delay.toml checks the drawn delay line (DRC, LVS, extraction) and runs the trim bench on its extracted netlist (`signoff extract signoff/rect_delay.toml rect_delay` writes it to build/extracted). The whole-circuit benches of signoff/outrect.toml still use the schematic delay line, because the drawn one is about 4.6 ns slower at every code (design notes). A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification from the benches' printed figures. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason, and that list is printed by CI. It also needs ngspice 45 with its XSPICE code models, xschem, Verilator, Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages of requirements.txt and calls `make test`.
 
