@@ -55,7 +55,7 @@ xlatch ac1 vrect vctl 0 vbn gp1 early_hv rect_latch
 
 .control
 set num_threads=1
-save v(ac1) v(ac2) v(vrect) v(nres) v(gp1) v(gp2) v(early_hv) i(vtank) i(vtune) i(vctlm)
+save v(ac1) v(ac2) v(vrect) v(nres) v(gp1) v(gp2) v(early_hv) v(xbridge.limit) i(vtank) i(vtune) i(vctlm)
 + v(xbridge.gn1) v(xbridge.gn2) v(xcompa.cg) v(xcompb.cg) v(xcompa.acl) v(xcompb.acl)
 + v(xlatch.acg) v(xlatch.refg) v(xlatch.top) v(xlatch.acl)
 + v(xcompa.x1) v(xcompa.x1b) v(xcompb.x1) v(xcompb.x1b)
@@ -313,6 +313,30 @@ if pair gt gate_stress_v
   let gate_stress_v = pair
   let gate_stress_device = 27
   set gate_stress_by = "xlatch vrect-acl"
+end
+let pair = vecmax(abs(v(xbridge.limit) - v(ac2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 28
+  set gate_stress_by = "xbridge.MP3 gate-drain"
+end
+let pair = vecmax(abs(v(xbridge.limit) - v(xbridge.gn1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 29
+  set gate_stress_by = "xbridge.MP3 gate-source"
+end
+let pair = vecmax(abs(v(xbridge.limit) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 30
+  set gate_stress_by = "xbridge.MP4 gate-drain"
+end
+let pair = vecmax(abs(v(xbridge.limit) - v(xbridge.gn2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 31
+  set gate_stress_by = "xbridge.MP4 gate-source"
 end
 echo "gate_stress_v = $&gate_stress_v"
 echo "gate_stress_device = $&gate_stress_device"

@@ -166,6 +166,30 @@ if pair gt gate_stress_v
   let gate_stress_device = 27
   set gate_stress_by = "xrectifier.xlatch vrect-acl"
 end
+let pair = vecmax(abs(v(xrectifier.xbridge.limit) - v(ac2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 28
+  set gate_stress_by = "xrectifier.xbridge.MP3 gate-drain"
+end
+let pair = vecmax(abs(v(xrectifier.xbridge.limit) - v(xrectifier.xbridge.gn1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 29
+  set gate_stress_by = "xrectifier.xbridge.MP3 gate-source"
+end
+let pair = vecmax(abs(v(xrectifier.xbridge.limit) - v(ac1)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 30
+  set gate_stress_by = "xrectifier.xbridge.MP4 gate-drain"
+end
+let pair = vecmax(abs(v(xrectifier.xbridge.limit) - v(xrectifier.xbridge.gn2)))
+if pair gt gate_stress_v
+  let gate_stress_v = pair
+  let gate_stress_device = 31
+  set gate_stress_by = "xrectifier.xbridge.MP4 gate-source"
+end
 echo "gate_stress_v = $&gate_stress_v"
 echo "gate_stress_device = $&gate_stress_device"
 echo "gate stress set by $gate_stress_by"

@@ -23,7 +23,7 @@ bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 + v(xrectifier.xbridge.gn1) v(xrectifier.xbridge.gn2) v(xrectifier.xcompa.acl) v(xrectifier.xcompa.cg)
 + v(xrectifier.xcompa.x1) v(xrectifier.xcompa.x1b) v(xrectifier.xcompb.acl) v(xrectifier.xcompb.cg)
 + v(xrectifier.xcompb.x1) v(xrectifier.xcompb.x1b) v(xrectifier.xlatch.acg) v(xrectifier.xlatch.acl)
-+ v(xrectifier.xlatch.refg) v(xrectifier.xlatch.top) i(vpreset)
++ v(xrectifier.xlatch.refg) v(xrectifier.xlatch.top) v(xrectifier.xbridge.limit) i(vpreset)
 
 .control
 set num_threads=1

@@ -170,9 +170,32 @@ Passive start
   back to the tank (passive rail 1.36 V at slow_cold). With only the PMOS gates passed to the opposite
   ac node the rail reached 1.56 V from a 1.5 V preset, but from the zero state the chip stalled at
   0.58 V, because below about 0.9 V the pass devices don't conduct and the released gates float low, so
-  both switches turn on. That design was taken out, and the passive rail at slow_cold is still short.
+  both switches turn on. A transmission gate from each PMOS gate to the opposite ac node while en_hv is
+  low no longer stalls, since its PMOS half lifts the gate whenever that node is above |Vtp|, but the
+  switch then stays on for the whole half-cycle and conducts backwards while its own ac node is below
+  the rail. From the zero state at slow_cold (core alone, 0.1 mA, carrier for 2.0 V at 1 mA) the rail
+  settled at 1.49 V, against 2.10 V and still rising at 12 us without it. Fix: while en_hv is low the
+  driver lets go of gp (MP23 now has its own NAND with en_hv), and a diode-connected replica of a
+  tenth of the switch on a 0.5 uA sink holds gp one replica VSG below the rail. The switch then leaks
+  about 5 uA backwards and conducts forward through its channel a few tens of millivolts above the
+  rail, well before its body diode. A 1.35 pF capacitor, switched to vss with the replica, keeps the
+  kick through the switch's gate-drain overlap small. In a scratch copy of the supervisor bench's
+  passive runs at slow_cold this moved the passive rail from 1.51 V to 1.89 V.
   A three-point exponential fit read 1.71 V from a slow ramp that was at 0.89 V, so the supervisor
   bench holds the rail, releases it and reads where its slope is zero.
+
+Pair limiter at a low rail
+  MN3 and MN4 pass the opposite ac node to the pair's gates with their own gates at vrect, so the
+  pair's gate stops a body-affected threshold below the rail, about 0.45 V on a 1.25 V rail at
+  slow_cold, and the passive bridge was two body diodes in series (design review, DR19). A PMOS in
+  parallel with each limiter, gated by en_hv, let the start-up run at slow_cold reach the trip at
+  7.7 us, but the pair lost its gate again once en_hv rose, and the active rail reached only 1.64 V at
+  16 us. Fix: the PMOS gate (limit) comes from a rail detector, a PMOS and an NMOS diode against a
+  long NMOS followed by an inverter that trips near Vtn, so the limit acts only above about 1.95 V at
+  typical, 2.35 V at ss and -20 C and 1.45 V at ff and 85 C (DC sweep of the detector). It draws
+  1.6 uA at 3.3 V. Below 1 V of rail limit was first pumped up to the rail through the PMOS overlap
+  from the ac nodes, which turned the PMOS off again and slowed the start from zero. A 4 um pull-down
+  and 0.6 pF on limit hold it low.
 
 Comparator arm latch
   Node al crept up on a 1 uA pull-up late in each half-cycle before the latch snapped (design review,
@@ -292,7 +315,20 @@ Undervoltage trip at slow_cold
   1.27 V at slow_cold, while the passive rail at slow_cold reached only 1.17 V in the start-up run, so
   the chip never went active there (design review, DR14). The supervisor bench now prints the passive
   rail and the margin at a 2.0 V, 10 uA carrier. Its hold-and-release figure at slow_cold (1.335 V,
-  margin 70 mV) disagrees with the start-up run and is not trusted yet. Not fixed; listed.
+  margin 70 mV) disagrees with the start-up run and is not trusted yet. With the passive start of the
+  bridge above, the same bench reads 1.890 V and a 625 mV margin at slow_cold, 1.807 V and 871 mV at
+  fast_hot (signoff sim, schematic), and the start-up run at slow_cold now reaches the trip (en_hv at
+  9.4 us, 7.7 us with the first version of the pair limiter).
+
+Active rail at slow_cold after en_hv
+  Once en_hv rises at slow_cold the rail should head for 2.0 V with about 4.6 us of time constant, but
+  in the start-up runs it climbed only from 1.26 V to 1.64 V in 8 us with the first version of the pair
+  limiter, and fell from 1.27 V to 1.24 V with the passive gate hold added (startup bench, signoff sim,
+  schematic), so pg never rose. In the second run the servo had stopped with "timestep too small" at
+  1.58 us, and the measured run used the deck's 0.3 V carrier instead of about 0.315 V, so the two
+  runs differ in more than the circuit. The gate hold puts a NAND on gd, which now drives 70 um of gate
+  instead of 30 um through the 3 um OAI, and this may slow both switch edges at a 1.25 V rail. Not
+  fixed; listed.
 
 Bench control language
   Vectors made with ``let`` before a ``tran`` belong to the plot that was current then, and are not

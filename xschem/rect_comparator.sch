@@ -280,7 +280,7 @@ C {lab_pin.sym} 2120 1900 0 0 {name=l182 lab=vss}
 T {drives 1.2 pF switch gate} 2140 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 1900 0 0 {name=MP23 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 1870 0 0 {name=l183 lab=vctl}
-C {lab_pin.sym} 2500 1900 0 0 {name=l184 lab=g1}
+C {lab_pin.sym} 2500 1900 0 0 {name=l184 lab=g1_pmos}
 C {lab_pin.sym} 2540 1930 0 0 {name=l185 lab=gp}
 C {lab_pin.sym} 2540 1900 0 0 {name=l186 lab=vctl}
 T {drives 1.2 pF switch gate} 2560 1840 0 0 0.2 0.2 {}
@@ -310,6 +310,76 @@ C {lab_pin.sym} 1240 2220 0 0 {name=l200 lab=aln}
 C {lab_pin.sym} 1280 2250 0 0 {name=l201 lab=al}
 C {lab_pin.sym} 1280 2220 0 0 {name=l202 lab=vctl}
 T {snaps al high, MN8 overrides} 1300 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2540 0 0 {name=MN25 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2510 0 0 {name=l203 lab=g1_pmos}
+C {lab_pin.sym} 400 2540 0 0 {name=l204 lab=gd}
+C {lab_pin.sym} 440 2570 0 0 {name=l205 lab=nand_mid}
+C {lab_pin.sym} 440 2540 0 0 {name=l206 lab=vss}
+T {NAND stack 2x, off when en_hv low} 460 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2540 0 0 {name=MN26 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2510 0 0 {name=l207 lab=nand_mid}
+C {lab_pin.sym} 820 2540 0 0 {name=l208 lab=en_hv}
+C {lab_pin.sym} 860 2570 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 860 2540 0 0 {name=l210 lab=vss}
+T {NAND stack 2x} 880 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2540 0 0 {name=MP26 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2510 0 0 {name=l211 lab=vctl}
+C {lab_pin.sym} 1240 2540 0 0 {name=l212 lab=gd}
+C {lab_pin.sym} 1280 2570 0 0 {name=l213 lab=g1_pmos}
+C {lab_pin.sym} 1280 2540 0 0 {name=l214 lab=vctl}
+T {as MP22} 1300 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2540 0 0 {name=MP27 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2510 0 0 {name=l215 lab=vctl}
+C {lab_pin.sym} 1660 2540 0 0 {name=l216 lab=en_hv}
+C {lab_pin.sym} 1700 2570 0 0 {name=l217 lab=g1_pmos}
+C {lab_pin.sym} 1700 2540 0 0 {name=l218 lab=vctl}
+T {holds MP23 off} 1720 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2540 0 0 {name=MN27 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2510 0 0 {name=l219 lab=en_n}
+C {lab_pin.sym} 2080 2540 0 0 {name=l220 lab=en_hv}
+C {lab_pin.sym} 2120 2570 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 2120 2540 0 0 {name=l222 lab=vss}
+T {logic, L for rail} 2140 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 2540 0 0 {name=MP28 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 2510 0 0 {name=l223 lab=vctl}
+C {lab_pin.sym} 2500 2540 0 0 {name=l224 lab=en_hv}
+C {lab_pin.sym} 2540 2570 0 0 {name=l225 lab=en_n}
+C {lab_pin.sym} 2540 2540 0 0 {name=l226 lab=vctl}
+T {logic, L for rail} 2560 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=MP29 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l227 lab=vctl}
+C {lab_pin.sym} -20 2860 0 0 {name=l228 lab=en_hv}
+C {lab_pin.sym} 20 2890 0 0 {name=l229 lab=hold_src}
+C {lab_pin.sym} 20 2860 0 0 {name=l230 lab=vctl}
+T {replica on while en_hv low} 40 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2860 0 0 {name=MP30 l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2830 0 0 {name=l231 lab=hold_src}
+C {lab_pin.sym} 400 2860 0 0 {name=l232 lab=gp}
+C {lab_pin.sym} 440 2890 0 0 {name=l233 lab=gp}
+C {lab_pin.sym} 440 2860 0 0 {name=l234 lab=vctl}
+T {switch/10, about 5 uA back} 460 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2860 0 0 {name=MN28 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2830 0 0 {name=l235 lab=gp}
+C {lab_pin.sym} 820 2860 0 0 {name=l236 lab=en_n}
+C {lab_pin.sym} 860 2890 0 0 {name=l237 lab=hold_sink}
+C {lab_pin.sym} 860 2860 0 0 {name=l238 lab=vss}
+T {sink on while en_hv low} 880 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2860 0 0 {name=MN29 l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2830 0 0 {name=l239 lab=hold_sink}
+C {lab_pin.sym} 1240 2860 0 0 {name=l240 lab=vctl}
+C {lab_pin.sym} 1280 2890 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 1280 2860 0 0 {name=l242 lab=vss}
+T {about 0.5 uA} 1300 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2860 0 0 {name=MN30 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2830 0 0 {name=l243 lab=hold_cap}
+C {lab_pin.sym} 2080 2860 0 0 {name=l244 lab=en_n}
+C {lab_pin.sym} 2120 2890 0 0 {name=l245 lab=vss}
+C {lab_pin.sym} 2120 2860 0 0 {name=l246 lab=vss}
+T {cap in while en_hv low} 2140 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2860 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2830 0 0 {name=l247 lab=gp}
+C {lab_pin.sym} 1680 2890 0 0 {name=l248 lab=hold_cap}
+T {stiffens gp against ac kicks} 1720 2800 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=ac}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vrect}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=vctl}

@@ -50,7 +50,7 @@ The signoff table of the same run (build/signoff/outrect/spec/table.md) holds ev
 
 ## How it works
 
-At carrier onset every node is at zero. The body diodes of the PMOS switches and the cross-coupled NMOS pair rectify passively and charge the reservoir. Near 1.0 V of rail the bias cell's leaker starts the beta multiplier, and near 1.1 V the vrect-domain supervisor raises en_hv from its undervoltage detector and the bias-valid flag. The comparators then switch actively with code 0000, the earliest turn-off, because the shifters that carry the code from the 1.2 V domain are held low until vcore is present. The bandgap, the LDO and pg come up from the rail.
+At carrier onset every node is at zero. The PMOS switches and the cross-coupled NMOS pair rectify passively and charge the reservoir. While en_hv is low each comparator's driver lets go of its switch gate, and a small replica holds the gate just under threshold, so the switch conducts through its channel as soon as its ac node rises above the rail and leaks only a few microamperes backwards. The pair's gate limiters act only above about 2 V of rail, so the pair gets the full swing of the opposite ac node at a low rail. Near 1.0 V of rail the bias cell's leaker starts the beta multiplier, and near 1.1 V the vrect-domain supervisor raises en_hv from its undervoltage detector and the bias-valid flag. The comparators then switch actively with code 0000, the earliest turn-off, because the shifters that carry the code from the 1.2 V domain are held low until vcore is present. The bandgap, the LDO and pg come up from the rail.
 
 pg releases the calibration logic. It first waits 24 carrier cycles, so the tank has rung up and the rail has moved most of the way to its settled value. The SAR then starts at 1000 and, for each bit, waits two carrier cycles and votes over nine cycles of the latch's early/late result (five or more early keep the bit). After bit 0 the code freezes and done rises, about 7.0 us after pg. A falling pg resets the search to 0000 with the rectifier still active, and the search runs again when pg returns.
 
