@@ -326,9 +326,11 @@ Active rail at slow_cold after en_hv
   limiter, and fell from 1.27 V to 1.24 V with the passive gate hold added (startup bench, signoff sim,
   schematic), so pg never rose. In the second run the servo had stopped with "timestep too small" at
   1.58 us, and the measured run used the deck's 0.3 V carrier instead of about 0.315 V, so the two
-  runs differ in more than the circuit. The gate hold puts a NAND on gd, which now drives 70 um of gate
-  instead of 30 um through the 3 um OAI, and this may slow both switch edges at a 1.25 V rail. Not
-  fixed; listed.
+  runs differ in more than the circuit. A third run with the final bridge and the comparator without
+  the gate hold (servo 0.315 V) reached the trip at 8.9 us and only 1.48 V at 16 us, so the hold is not
+  what keeps the active rail down. The comparators and delays at code 0000 on a 1.3 V rail at ss and
+  -20 C are the next suspects. The stopped servo is also open: the hold's NAND puts 70 um of gate on
+  gd instead of 30 um, which changes the switch edges. Not fixed; listed.
 
 Bench control language
   Vectors made with ``let`` before a ``tran`` belong to the plot that was current then, and are not
