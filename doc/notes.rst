@@ -62,8 +62,12 @@ npn13G2 stopped the whole-circuit runs
   had only moved the stop. Raising itl4 to 200, trtol to 2 or adding rshunt left the same stops or moved
   them. Two changes removed them. A 30 fF MIM capacitor on aln spreads the snap over about 1 ns, which
   the fast_hot servo then passed, and a 0.2 ns step cap on every whole-circuit tran carried the
-  efficiency run past its stop, about 14% slower than without the cap. The arm has tens of
-  nanoseconds of margin before the next turn-on, so the slower aln costs nothing. Both are kept.
+  efficiency run past its stop, 14% slower than the uncapped replay to the same point. The efficiency
+  runs at fast_hot and slow_cold then reached their end (75.5% and 76.5%, neighbours 0.37 and
+  0.57 points), as did the fast_hot system run, at about 10 s of wall time a carrier cycle with
+  four runs on the machine (these three runs came before the passive-start changes to the bridge and
+  the comparator). aln snaps as its ac node falls, about half a carrier cycle before that side's next
+  turn-on, so a snap stretched to 1 ns leaves the turn-on where it was. Both changes are kept.
 
 Efficiency runs in different states
   An earlier trapezoidal run measured 73.7% at the calibrated code 13 and 77.5% and 77.1% at codes 12
