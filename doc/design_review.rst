@@ -140,9 +140,12 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - The undervoltage detector tripped at 1.26 V at slow_cold, above the 1.17 V passive rail, so the
        chip never went active there.
      - high
-     - A passive rail of at least 1.55 V at slow_cold, with the trip below it at every corner.
-     - supervisor (passive_rail, uv_trip_margin) and startup. Not fixed: the PMOS channel conduction
-       tried before en_hv stalled the start from zero at 0.58 V and was taken out (design notes).
+     - A passive rail of at least 1.55 V at slow_cold, with the trip below it at every corner. Before
+       en_hv a diode-connected replica holds each switch gate just under threshold, so the switch
+       conducts through its channel when its ac node rises above the rail.
+     - supervisor (passive_rail, uv_trip_margin): passive rail 1.854, 1.890 and 1.807 V, trip margin
+       0.735, 0.625 and 0.871 V at tt, slow_cold and fast_hot. startup: en_hv now rises at slow_cold
+       (9.4 us), but the active rail at code 0000 stays near 1.25 V and pg never rises there.
    * - DR15
      - The trim range was not centred and code 0000 left the switch nearly passive.
      - high
@@ -161,8 +164,8 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - high
      - By design (cascode or gate limit, shorter body-diode conduction).
      - gate_stress and gate_stress_release, with the device printed. Not fixed: rect_core at fast_hot
-       read 3.77 V, MN2 gate to drain, ac2 0.3 V above the rail through the body diode during the
-       4 to 5 ns turn-on.
+       read 3.70 V, MN1 gate to drain (3.77 V on MN2 before the passive-start changes), an ac node
+       above the rail through the body diode during the 4.9 ns turn-on.
    * - DR18
      - An inverted early/late sense would pass every row.
      - medium
@@ -171,14 +174,17 @@ whole-circuit figures are in the README's results, from the CI run named there.
    * - DR19
      - The NMOS pair's gate limiter costs a threshold at a low rail.
      - medium
-     - Limiter gates from a node above the rail, or limiting only above about 2.8 V.
-     - startup and the supervisor's passive rail. Not fixed: bypassing the limiter before en_hv handed
-       the rail back to the tank (design notes).
+     - Limiting only above a rail of about 1.95 V at tt (2.35 V at slow_cold, 1.45 V at fast_hot): a
+       PMOS beside each limiter passes the full opposite ac swing below that, switched by a small rail
+       detector.
+     - startup and the supervisor's passive rail (see DR14).
    * - DR20
      - Even a trip below the passive rail starts too late at slow_cold on a 1.17 V passive rail.
      - high
      - The passive rail raised to at least 1.55 V.
-     - startup (startup at slow_cold) and supervisor (passive_rail). Open with DR14.
+     - startup (startup at slow_cold) and supervisor (passive_rail). The passive rail is met (DR14) and
+       pg comes at 11.93 us at tt, but pg never rises at slow_cold, where the active rail at code 0000
+       does not climb.
    * - DR21
      - At fast_hot the rail can pass 3.2 V at start-up before ref_ok enables the clamp.
      - high
