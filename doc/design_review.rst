@@ -217,5 +217,7 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - A comparator's arm latch node al is set by a slow ramp.
      - medium
      - A regenerative pull-up snaps al.
-     - The whole-circuit runs. They still stop with "timestep too small" on an npn13G2 (design notes),
-       and the stopped rows are listed.
+     - The whole-circuit runs, with 30 fF on aln and a 0.2 ns step cap (design notes). In the CI run of
+       8c28b9f every system, recovery, droop and efficiency run reached its end. The release run at
+       fast_hot stopped at 3.60 us and the start-up runs at tt and slow_cold at 3.875 us, and their rows
+       are listed.

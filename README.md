@@ -13,38 +13,34 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 ## Results
 
-This is the first whole-circuit cut: every leaf is a first-cut transistor schematic, the rectifier core is not drawn yet, and the rail clamp, the temperature-corrected reference-valid detector, the settle wait before the search, the Python model, the logic's own benches and flow, the datasheet and the planted faults come later. Every figure below is a schematic figure from one sign-off run, named below. Nothing here comes from the model or from an extracted layout yet. Rows that are not met are listed, with their reasons, in signoff/pending.
+Every leaf is a transistor schematic. The delay line rect_delay is also drawn and extracted, and is checked on its own (signoff/rect_delay.toml), but the whole-circuit rows below still run on its schematic (see the design notes). The Python model, the logic's own benches and flow, the datasheet and most planted faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-Figures from the CI run (`.ci/run` on a clean clone, empty HOME) of commit f3d5ab0, whose circuits and benches this commit keeps unchanged. It ended SIGNOFF OPEN after 54 minutes, and its circuit figures match those of the earlier cut 2c28af0. They are schematic figures, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. "stopped" means that ngspice ended the run with "timestep too small" on an npn13G2 of the bandgap, the main open problem of this cut.
+The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 8c28b9f. The commits after it change only signoff/pending, README.md and doc/. The run took about 100 minutes, and both configurations ended SIGNOFF FAIL, because the pending list of that commit did not yet hold the rows that the run found open. The list now holds every one of them, so the expected last line is SIGNOFF OPEN, but a second run to show it was not made. Every figure is a schematic figure, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Whole circuit works (function_ok) | 1 | 1 | 0 (the dip cuts the first search) | stopped at 8.2 us | met at tt (function_typical), open at the corners |
-| Quiescent current, load excluded | 360 uA | 333 uA | | | met at tt; the logic's 15 uA is not simulated and not included |
-| Power-good after onset, 2.0 V, 10 uA | 15 us | 13.5 us | pg never rises (rail 1.17 V) | 8.0 us | open at slow_cold |
-| Largest vreg during start (project) | 1.32 V | 1.21 V | not measured (no start) | 1.24 V | open at slow_cold |
-| Rectifier efficiency, 2.5 V, 1 mA | 70% | stopped | bench failed | stopped | open |
-| Better neighbour's gain | 1 point | stopped | bench failed | stopped | open |
-| vreg error, untrimmed, 12 conditions | 5% | 0.77% worst | 1.11% worst | 1.02% worst | met |
-| vreg error, 30 mismatch samples at -20 and 85 C | 5% | see below | | | from the same run |
-| Regulator phase margin, 10 uA / 1 mA | 45 deg | 68.0 / 67.4 | 70.7 / 70.3 | 64.8 / 63.7 | met |
-| Regulator phase margin, 0.1 mA (project) | 45 deg | 72.9 | 73.8 | 71.4 | met |
-| Bandgap amplifier phase margin | 45 deg | 77.6 | 76.6 | 78.6 | met |
-| Droop, 0.1 to 1 mA step | 150 mV | void (servo stopped at 7.3 us) | 143.2 mV, pg low point 1.04 V, code 4 at the end | servo stopped at 2.3 us | open at tt and fast_hot |
-| vreg noise, 100 Hz to 100 kHz (stretch, .noise estimate) | 150 uV | 184 uV | 172 uV | 197 uV | stretch, missed |
-| Gate stress, onset to end (project) | 3.3 V | 2.78 V | 2.71 V | stopped | open at fast_hot |
-| Recalibration after the dip (project) | 1 | 1 | 0 | stopped | open at the corners |
-| Frozen code, first and after the dip | | 14, 15 | none (cut by the dip), 4 | | printed |
-| Turn-off error of the frozen code | | -0.16 ns | 0.27 ns | | printed |
-| Latch boundary against the zero crossing (project) | 0.25 ns | -0.14 ns | -0.45 ns | +1.55 ns | open at the corners |
-| Trim range / largest step (project) | 6 ns / 0.5 ns | 6.18 / 0.49 | 7.14 / 0.56 | 5.45 / 0.43 | open at the corners |
-| Code held at 0000 before pg (project) | 0 | 0 | not measured | 0 | open at slow_cold |
-| Bias start, undervoltage rise | | 1.13 V | 1.26 V | 0.95 V | printed |
-| Bias cell released on a steady rail (bias_startup) | 1 | 1, bias_ok 0.05 us after release | 1, 0.07 us | 1, 0.03 us | met |
-| Bandgap, regulator and pg up from a rail step (bandgap_startup) | 1 | 1 | 1 | 1 | met |
-| Rail at pg, at the freeze and at the end | | 2.31, 2.47, 2.35 V | 2.27 V at pg, 1.91 V at the only freeze (after the dip), 1.91 V | stopped | printed (settle wait not built) |
-| Rail clamp phase margin | 45 deg | not built | | | open |
-| Search through the stdcell interface (cosim) | code 11 | 11, done 4.62 us | 11 | 11 | met |
+| Whole circuit works (function_ok) | 1 | 1 | 1 | 1 | met |
+| Quiescent current, load excluded, at the two meters | 360 uA | 400.6 uA | | | open |
+| Power-good after onset, 2.0 V, 10 uA | 15 us | stopped at 3.875 us | stopped at 3.875 us | met | open |
+| Passive rail before en_hv, 2.0 V, 10 uA (project) | 1.55 V | | | worst 1.805 V | met at every corner (1.805 to 1.888 V) |
+| Trip margin under the passive rail (project) | 50 mV | | worst 623 mV | | met at every corner |
+| Rectifier efficiency, 2.5 V, 1 mA | 70% | 75.5% | 74.4% | 64.8% | open at fast_hot |
+| Better neighbour's gain | 1 point | -0.33 | 1.36 | 7.0 | open |
+| Frozen code at start-up (project, 1 to 14) | | 7 | 0 | 15 | open at slow_cold and fast_hot |
+| Turn-off error of the frozen code (project) | 0.5 ns | -0.87 ns | 3.18 ns | 3.14 ns | open |
+| Gate stress, onset to end (project) | 3.3 V | 2.82 V | 2.69 V | 3.64 V | open at fast_hot |
+| Droop, 0.1 to 1 mA step | 150 mV | worst 141.9 mV | | | met at every corner |
+| Recalibration after the dip (project) | 1 | 0 | 0 | 0 | open |
+| Rail after a 1 mA to 10 uA release (project) | 3.3 V | met | met | stopped at 3.60 us | open at fast_hot |
+| vreg error, untrimmed, 12 conditions | 5% | | worst 1.10% | | met |
+| vreg error, 30 mismatch samples at -20 and 85 C | 5% | 5.12% | | | open |
+| Regulator and bandgap phase margin | 45 deg | met | operating point failed | met | open at slow_cold |
+| Rail clamp phase margin | 45 deg | | worst 72.6 deg | | met |
+| Clamp current at 3.2 V (project) | 1 uA | | | worst 0.77 uA | met |
+| Latch boundary (project) | 0.25 ns | | | worst +0.21 ns | met |
+| Trim range / largest step, schematic (project) | 6 ns / 0.5 ns | worst 6.32 / 0.48 ns | | | met |
+| Trim largest step, extracted delay line (project) | 0.5 ns | | 0.504 ns | | open |
+| Search through the stdcell interface (cosim) | code 11 | 11 | | | met |
 
 The signoff table of the same run (build/signoff/outrect/spec/table.md) holds every row with its worst case, including the mismatch samples.
 
@@ -101,14 +97,16 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each finds its fixed carrier amplitude in a servo pre-run of its own (benches/servo.inc) and prints it as amp_v.
 
-Times are wall minutes of each run in that CI run, with eight runs sharing eight cores, and the seconds a carrier cycle count the servo pre-run and only runs that reached their end. The system run at typical took 6.1 s of wall time for each carrier cycle (361 cycles, servo included; 6.7 s in the first CI run), against the 2 to 4 s the plan assumed, so CI takes about 55 minutes rather than 30.
+Times are wall minutes of each run in the CI run of 8c28b9f, with eight runs sharing eight cores. The seconds a carrier cycle count the servo pre-run, and only runs that reached their end. Every whole-circuit transient now caps its step at 0.2 ns (design notes), so a cycle takes 10 to 12 s of wall time, and the whole run took about 100 minutes against the 90 it is allowed.
 
 | Bench | What it does | Rows | Minutes a run | Seconds a carrier cycle |
 |---|---|---|---|---|
-| system | carrier onset from the zero state at 1 mA, start-up, search, a 4.5 us dip at 30% amplitude that drops pg, recovery and a second search, 20 measured cycles | function_typical, function, quiescent, gate_stress, recalibration | 35 to 37 (fast_hot stops at 18) | 5.8 to 6.1 (361 cycles) |
-| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 13 to 22 | 3.3 to 5.6 (241) |
-| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | up to 30 | 7.7 at slow_cold (231) |
-| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 21 to 24 | 7.2 to 7.6 (191, calibration run) |
+| system | carrier onset from the zero state at 1 mA, start-up, wait, search and freeze, 20 measured cycles | function_typical, function, quiescent, gate_stress, code_centred, toff_error | 45 to 51 | 10.9 to 12.3 (246 cycles) |
+| recovery | rail held from the running state, a dip sized for the corner, pg fall and rerun | recalibration, active_rerun, code_settled | 44 to 53 | about 10 (about 290) |
+| release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 38 to 41 (fast_hot stopped at 17) | 11.2 to 12.0 (206) |
+| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 31.5 at fast_hot (tt and slow_cold stopped at 12) | 9.2 (206) |
+| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 25 to 26 | 11.1 to 11.4 (136) |
+| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 41 to 43 (calibration 28 to 29, forced 12 to 14) | 11.4 to 12.0 calibrated (146), 7.4 to 8.3 forced (100) |
 | reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 to 0.2 |  |
 | regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |  |
 | bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |  |
