@@ -531,3 +531,17 @@ Whole circuit on the extracted delay lines
   about that much delay before the whole-circuit rows can hold on the extracted view, so outrect.toml
   does not name the layout yet and the whole circuit is judged with the schematic delay line. The
   drawn line is judged in signoff/rect_delay.toml, and the gap is listed in the open items.
+
+Start-up stopped on a clock edge
+  In the CI run of 8c28b9f the start-up runs from the zero state at tt and slow_cold stopped with
+  "timestep too small" at 3.875 us, naming the supply meter's branch, while vreg was still near 0 V.
+  That instant is a rising edge of the bench clock, which drives the unpowered input buffer of the
+  logic. A replay at tt stopped at the same time (signoff sim, schematic). The passive-start changes
+  without the step cap had reached their end (pg at 11.93 us at tt), so the stop comes with the two
+  together. Not fixed yet, and the start-up rows at tt and slow_cold have no figure.
+
+Efficiency at fast_hot after the passive-start changes
+  The efficiency bench at fast_hot gave 75.5% at code 15 before the passive-start changes were merged
+  and 64.8% at code 15 (71.8% at code 14) after them, in the CI run of 8c28b9f (schematic). The gate
+  hold, the NAND ahead of MP23 and the pair limiter's detector are the changed parts. The cause is not
+  traced yet, and the row is listed.
