@@ -11,8 +11,8 @@ RAIL = 2.5
 # Every node of the chip is held through the operating point, so only the devices' own inner
 # nodes are solved there. The carrier, tank and bench sources start from their own values, and
 # the logic's interface from its reset, since the forced-code runs have no logic.
-# A drawn block is simulated from its extracted netlist, whose devices are renumbered, so the
-# inner nodes of its devices (xdelaya.xc1.1) are left out.
+# The delay lines' device nodes (xdelaya.xc1.1) are left out, so the same state also serves the
+# extracted delay line, whose devices are renumbered.
 SKIP = re.compile(r"#|^(src|ac1|ac2|coil1|coil2|ac1tank|nres|presetsrc|presetgate|clocksrc|clk"
                   r"|envelope|servostep|loadlevel)$|^xlogic\.|^xrectifier\.xdelay[ab]\.x")
 
