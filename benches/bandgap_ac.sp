@@ -25,9 +25,9 @@ set num_threads=1
 
 * Newton, gmin and source stepping all fail on the closed regulator loop, and the
 * default 10 us pseudo-transient stops before the 400 pF output settles. The operating
-* point is therefore a 300 us pseudo-transient from the zero state, checked below. At
-* slow_cold the npn array stalls it with 100 ns steps, so this deck takes 50 ns.
-optran 0 0 0 50n 300u 0
+* point is therefore a 300 us pseudo-transient from the zero state, checked below. Its step is
+* 20 ns: at slow_cold the npn array stalled it with 50 and 100 ns steps (design notes).
+optran 0 0 0 20n 300u 0
 save v(bg_out) v(bg_drive) v(vbg) i(vinj) v(vreg) v(gate) v(ota_out) v(vbn) v(ref_ok)
 
 * a pseudo-transient that stopped early leaves vbg off its mark

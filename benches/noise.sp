@@ -30,8 +30,9 @@ set num_threads=1
 
 * Newton, gmin and source stepping all fail on the closed regulator loop, and the
 * default 10 us pseudo-transient stops before the 400 pF output settles. The operating
-* point is therefore a 300 us pseudo-transient from the zero state, checked below.
-optran 0 0 0 100n 300u 0
+* point is therefore a 300 us pseudo-transient from the zero state, checked below. Its step is
+* 20 ns: at slow_cold the npn array stalled it with 50 and 100 ns steps (design notes).
+optran 0 0 0 20n 300u 0
 op
 let vreg_op = op1.v(vreg)
 let settled = (vreg_op gt 1.1) & (vreg_op lt 1.3)

@@ -216,8 +216,7 @@ whole-circuit figures are in the README's results, from the CI run named there.
    * - DR26
      - A comparator's arm latch node al is set by a slow ramp.
      - medium
-     - A regenerative pull-up snaps al.
-     - The whole-circuit runs, with 30 fF on aln and a 0.2 ns step cap (design notes). In the CI run of
-       8c28b9f every system, recovery, droop and efficiency run reached its end. The release run at
-       fast_hot stopped at 3.60 us and the start-up runs at tt and slow_cold at 3.875 us, and their rows
-       are listed.
+     - al is a plain inverter on acl, and a weak PMOS restores acl to vctl while al is low, so al
+       switches on an edge driven by its ac node and draws no static current.
+     - The whole-circuit runs with a 0.2 ns step cap (design notes). Without the cap the runs still
+       stopped at al's clean edge (signoff sim, schematic), so the cap is kept. RESULTS_PENDING

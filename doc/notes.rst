@@ -69,6 +69,20 @@ npn13G2 stopped the whole-circuit runs
   the comparator). aln snaps as its ac node falls, about half a carrier cycle before that side's next
   turn-on, so a snap stretched to 1 ns leaves the turn-on where it was. Both changes are kept.
 
+Arm edge as a restored inverter
+  The arm signal al of each comparator rose on a 1 uA current-source pull-up and then snapped through
+  its keeper, and that creep was where the whole-circuit runs stopped (entry above). al is now a
+  plain inverter on acl (MP8 with MN8), and a weak PMOS (MP25, 0.5/2 um) restores acl to vctl while al
+  is low, so MP8 is off and the stage draws no static current; aln, its inverter and the 30 fF
+  capacitor are gone. Without the 0.2 ns step cap the runs still stopped (signoff sim, schematic): the
+  fast_hot system run at 8.623 us, the tt start-up servo at 3.373 us and the fast_hot efficiency servo
+  at 0.992 us, each naming an npn13G2 unit. A replay of the fast_hot system stop with every node
+  saved showed al of one comparator rising from 0.08 to 1.60 V in 0.4 ns as acl followed its ac node
+  from 0.90 to 0.50 V, a clean input-driven edge, while the bridge's other side turned off and the
+  coil current reversed. Newton loses that point on 1 ns steps all the same, so the cap is kept. The
+  same runs without the cap took 11 to 14 s a carrier cycle with eight runs on the machine, no faster
+  than the capped runs of the CI run of 8c28b9f, so in these benches the cap is not what makes CI long.
+
 Efficiency runs in different states
   An earlier trapezoidal run measured 73.7% at the calibrated code 13 and 77.5% and 77.1% at codes 12
   and 14. The calibrated run's window started 0.2 us after the rail was released, without checking
@@ -300,6 +314,17 @@ Steady operating point of the small-signal benches
   so regulator_ac, bandgap_ac and noise keep their 300 us pseudo-transient and then run 20 us more,
   and print their figures only if no state node moves by more than 0.1 mV. The drift was below 1 nV
   at typical.
+
+Pseudo-transient stalled at slow_cold
+  In the CI run of 8c28b9f the pseudo-transients of regulator_ac and noise (100 ns steps) and of
+  bandgap_ac (50 ns) stopped at slow_cold with "Transient op failed, timestep too small", naming an
+  npn13G2 unit, so the three phase margin rows had no value there. A replay of regulator_ac at
+  slow_cold and 1 mA stopped the same way (signoff sim, schematic). Ramping the sources over 20 or
+  50 us got through but left 2.8 and 9.8 mV of drift after 300 us, so the deck printed no margin.
+  Fix: the pseudo-transient takes 20 ns steps from the zero state. At slow_cold regulator_ac then
+  gave 87.0 degrees at 1 mA with 0.25 nV of drift and 69.0 degrees at 10 uA, bandgap_ac 76.7
+  degrees and noise 174 uV
+  (signoff sim, schematic).
 
 Domain crossings
 ----------------

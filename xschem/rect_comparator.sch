@@ -97,13 +97,13 @@ C {lab_pin.sym} 2960 590 0 0 {name=l59 lab=al}
 C {lab_pin.sym} 2920 620 0 0 {name=l60 lab=acl}
 C {lab_pin.sym} 2960 650 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 2960 620 0 0 {name=l62 lab=vss}
-T {strong against 1 uA} 2980 560 0 0 0.2 0.2 {}
+T {strong against MP8} 2980 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 940 0 0 {name=MP8 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 910 0 0 {name=l63 lab=vctl}
-C {lab_pin.sym} -20 940 0 0 {name=l64 lab=pb}
+C {lab_pin.sym} -20 940 0 0 {name=l64 lab=acl}
 C {lab_pin.sym} 20 970 0 0 {name=l65 lab=al}
 C {lab_pin.sym} 20 940 0 0 {name=l66 lab=vctl}
-T {about 1 uA pull-up} 40 880 0 0 0.2 0.2 {}
+T {inverter on acl, weak against MN8: al rises once acl is below about 0.7 V} 40 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 940 0 0 {name=MN9 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 910 0 0 {name=l67 lab=arm_n}
 C {lab_pin.sym} 400 940 0 0 {name=l68 lab=arm}
@@ -292,24 +292,12 @@ C {sg13g2_pr/cap_cpara.sym} 0 2220 0 0 {name=CW2 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 0 2190 0 0 {name=l189 lab=toff_out}
 C {lab_pin.sym} 0 2250 0 0 {name=l190 lab=vss}
 T {wire estimate} 40 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2220 0 0 {name=MN24 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2190 0 0 {name=l191 lab=aln}
-C {lab_pin.sym} 400 2220 0 0 {name=l192 lab=al}
-C {lab_pin.sym} 440 2250 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} 440 2220 0 0 {name=l194 lab=vss}
-T {al sense, trips below MN11} 460 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2220 0 0 {name=MP24 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 2190 0 0 {name=l195 lab=vctl}
-C {lab_pin.sym} 820 2220 0 0 {name=l196 lab=al}
-C {lab_pin.sym} 860 2250 0 0 {name=l197 lab=aln}
-C {lab_pin.sym} 860 2220 0 0 {name=l198 lab=vctl}
-T {al sense, trips below MN11} 880 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2220 0 0 {name=MP25 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2220 0 0 {name=MP25 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2190 0 0 {name=l199 lab=vctl}
-C {lab_pin.sym} 1240 2220 0 0 {name=l200 lab=aln}
-C {lab_pin.sym} 1280 2250 0 0 {name=l201 lab=al}
+C {lab_pin.sym} 1240 2220 0 0 {name=l200 lab=al}
+C {lab_pin.sym} 1280 2250 0 0 {name=l201 lab=acl}
 C {lab_pin.sym} 1280 2220 0 0 {name=l202 lab=vctl}
-T {snaps al high, MN8 overrides} 1300 2160 0 0 0.2 0.2 {}
+T {restores acl to vctl while al is low, so MP8 is off; weak, MN7 overrides} 1300 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 2540 0 0 {name=MN25 l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2510 0 0 {name=l203 lab=g1_pmos}
 C {lab_pin.sym} 400 2540 0 0 {name=l204 lab=gd}
@@ -380,10 +368,6 @@ C {sg13g2_pr/cap_cmim.sym} 1680 2860 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1
 C {lab_pin.sym} 1680 2830 0 0 {name=l247 lab=gp}
 C {lab_pin.sym} 1680 2890 0 0 {name=l248 lab=hold_cap}
 T {stiffens gp against ac kicks} 1720 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 2220 0 0 {name=C3 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 2190 0 0 {name=l290 lab=aln}
-C {lab_pin.sym} 1680 2250 0 0 {name=l291 lab=vss}
-T {30 fF: the snap takes about 1 ns, which the solver resolves} 1720 2160 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=ac}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vrect}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=vctl}
