@@ -219,4 +219,7 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - al is a plain inverter on acl, and a weak PMOS restores acl to vctl while al is low, so al
        switches on an edge driven by its ac node and draws no static current.
      - The whole-circuit runs with a 0.2 ns step cap (design notes). Without the cap the runs still
-       stopped at al's clean edge (signoff sim, schematic), so the cap is kept. RESULTS_PENDING
+       stopped at al's clean edge (signoff sim, schematic), so the cap is kept. In the
+       CI run of b7aad2d every system, recovery, release, droop and efficiency run reached its end. The
+       start-up runs at tt and slow_cold stopped at 3.875 us on an edge of the bench clock, and their
+       rows are listed.

@@ -321,10 +321,12 @@ Pseudo-transient stalled at slow_cold
   npn13G2 unit, so the three phase margin rows had no value there. A replay of regulator_ac at
   slow_cold and 1 mA stopped the same way (signoff sim, schematic). Ramping the sources over 20 or
   50 us got through but left 2.8 and 9.8 mV of drift after 300 us, so the deck printed no margin.
-  Fix: the pseudo-transient takes 20 ns steps from the zero state. At slow_cold regulator_ac then
-  gave 87.0 degrees at 1 mA with 0.25 nV of drift and 69.0 degrees at 10 uA, bandgap_ac 76.7
-  degrees and noise 174 uV
-  (signoff sim, schematic).
+  With 20 ns steps from the zero state, slow_cold regulator_ac gave 87.0 degrees at 1 mA with 0.25 nV
+  of drift and 69.0 degrees at 10 uA, bandgap_ac 76.7 degrees and noise 174 uV (signoff sim,
+  schematic). In the CI run of b7aad2d the same 20 ns step failed at tt instead, in regulator_ac at
+  1 mA and in bandgap_ac, with the same message. The step of the pseudo-transient therefore only
+  moves the failure between corners, and the rows stay listed until the benches have an operating
+  point that does not hang on one step size.
 
 Domain crossings
 ----------------
@@ -563,10 +565,17 @@ Start-up stopped on a clock edge
   That instant is a rising edge of the bench clock, which drives the unpowered input buffer of the
   logic. A replay at tt stopped at the same time (signoff sim, schematic). The passive-start changes
   without the step cap had reached their end (pg at 11.93 us at tt), so the stop comes with the two
-  together. Not fixed yet, and the start-up rows at tt and slow_cold have no figure.
+  together. With the restored arm edge the CI run of b7aad2d stopped at the same 3.875 us at tt and
+  slow_cold, although the analog states of the two corners differ there, so the bench clock's edge
+  (a breakpoint of the transient) is the suspect rather than the circuit. Not fixed yet, and the
+  start-up rows at tt and slow_cold have no figure.
 
 Efficiency at fast_hot after the passive-start changes
   The efficiency bench at fast_hot gave 75.5% at code 15 before the passive-start changes were merged
   and 64.8% at code 15 (71.8% at code 14) after them, in the CI run of 8c28b9f (schematic). The gate
-  hold, the NAND ahead of MP23 and the pair limiter's detector are the changed parts. The cause is not
-  traced yet, and the row is listed.
+  hold, the NAND ahead of MP23 and the pair limiter's detector are the changed parts. With the
+  restored arm edge the CI run of b7aad2d gave 68.9% at code 15 (72.1% at code 14). Its loss split
+  puts the difference in the control supply, 890 uW against 608 uW before the merge, while each PMOS
+  switch lost 127 against 116 uW. At tt and slow_cold the control supply took 658 and 469 uW (76.6%
+  and 75.9%). The extra 110 uA or so that vctl draws at fast_hot is not traced yet, and the row is
+  listed.

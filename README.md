@@ -15,31 +15,31 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 Every leaf is a transistor schematic. The delay line rect_delay is also drawn and extracted, and is checked on its own (signoff/rect_delay.toml), but the whole-circuit rows below still run on its schematic (see the design notes). The Python model, the logic's own benches and flow, the datasheet and most planted faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 8c28b9f. The commits after it change only signoff/pending, README.md and doc/. The run took about 100 minutes, and both configurations ended SIGNOFF FAIL, because the pending list of that commit did not yet hold the rows that the run found open. The list now holds every one of them, so the expected last line is SIGNOFF OPEN, but a second run to show it was not made. Every figure is a schematic figure, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
+The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit b7aad2d. The commits after it change only signoff/pending, README.md and doc/. The run took about 118 minutes, and both configurations ended SIGNOFF OPEN, with signoff/pending as it stood in that commit. The pending list was then set to the rows that run found open, and `signoff run signoff/rect_delay.toml` on the updated list ended SIGNOFF OPEN again. The whole-circuit configuration was not run again after the update. Every figure is a schematic figure, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Whole circuit works (function_ok) | 1 | 1 | 1 | 1 | met |
-| Quiescent current, load excluded, at the two meters | 360 uA | 400.6 uA | | | open |
-| Power-good after onset, 2.0 V, 10 uA | 15 us | stopped at 3.875 us | stopped at 3.875 us | met | open |
-| Passive rail before en_hv, 2.0 V, 10 uA (project) | 1.55 V | | | worst 1.805 V | met at every corner (1.805 to 1.888 V) |
-| Trip margin under the passive rail (project) | 50 mV | | worst 623 mV | | met at every corner |
-| Rectifier efficiency, 2.5 V, 1 mA | 70% | 75.5% | 74.4% | 64.8% | open at fast_hot |
-| Better neighbour's gain | 1 point | -0.33 | 1.36 | 7.0 | open |
-| Frozen code at start-up (project, 1 to 14) | | 7 | 0 | 15 | open at slow_cold and fast_hot |
-| Turn-off error of the frozen code (project) | 0.5 ns | -0.87 ns | 3.18 ns | 3.14 ns | open |
-| Gate stress, onset to end (project) | 3.3 V | 2.82 V | 2.69 V | 3.64 V | open at fast_hot |
-| Droop, 0.1 to 1 mA step | 150 mV | worst 141.9 mV | | | met at every corner |
+| Quiescent current, load excluded, at the two meters | 360 uA | 388.9 uA | | | open |
+| Power-good after onset, 2.0 V, 10 uA | 15 us | stopped at 3.875 us | stopped at 3.875 us | 7.28 us | open |
+| Passive rail before en_hv, 2.0 V, 10 uA (project) | 1.55 V | | | worst 1.804 V | met at every corner (1.804 to 1.889 V) |
+| Trip margin under the passive rail (project) | 50 mV | | worst 624 mV | | met at every corner |
+| Rectifier efficiency, 2.5 V, 1 mA | 70% | 76.6% | 75.9% | 68.9% | open at fast_hot |
+| Better neighbour's gain | 1 point | -0.24 | 1.17 | 3.2 | open |
+| Frozen code at start-up (project, 1 to 14) | | 6 | 0 | 15 | open at slow_cold and fast_hot |
+| Turn-off error of the frozen code (project) | 0.5 ns | -0.98 ns | 3.26 ns | 3.12 ns | open |
+| Gate stress, onset to end (project) | 3.3 V | 2.81 V | 2.69 V | 3.64 V | open at fast_hot |
+| Droop, 0.1 to 1 mA step | 150 mV | worst 141.7 mV | | | met at every corner |
 | Recalibration after the dip (project) | 1 | 0 | 0 | 0 | open |
-| Rail after a 1 mA to 10 uA release (project) | 3.3 V | met | met | stopped at 3.60 us | open at fast_hot |
+| Rail after a 1 mA to 10 uA release (project) | 3.3 V | 3.31 V | 3.01 V | 3.59 V | open at tt and fast_hot |
 | vreg error, untrimmed, 12 conditions | 5% | | worst 1.10% | | met |
 | vreg error, 30 mismatch samples at -20 and 85 C | 5% | 5.12% | | | open |
-| Regulator and bandgap phase margin | 45 deg | met | operating point failed | met | open at slow_cold |
+| Regulator and bandgap phase margin | 45 deg | operating point failed | met | met | open at tt |
 | Rail clamp phase margin | 45 deg | | worst 72.6 deg | | met |
 | Clamp current at 3.2 V (project) | 1 uA | | | worst 0.77 uA | met |
 | Latch boundary (project) | 0.25 ns | | | worst +0.21 ns | met |
 | Trim range / largest step, schematic (project) | 6 ns / 0.5 ns | worst 6.32 / 0.48 ns | | | met |
-| Trim largest step, extracted delay line (project) | 0.5 ns | | 0.504 ns | | open |
+| Trim largest step, extracted delay line (project) | 0.5 ns | | 0.5045 ns | | open |
 | Search through the stdcell interface (cosim) | code 11 | 11 | | | met |
 
 The signoff table of the same run (build/signoff/outrect/spec/table.md) holds every row with its worst case, including the mismatch samples.
@@ -97,16 +97,16 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each finds its fixed carrier amplitude in a servo pre-run of its own (benches/servo.inc) and prints it as amp_v.
 
-Times are wall minutes of each run in the CI run of 8c28b9f, with eight runs sharing eight cores. The seconds a carrier cycle count the servo pre-run, and only runs that reached their end. Every whole-circuit transient now caps its step at 0.2 ns (design notes), so a cycle takes 10 to 12 s of wall time, and the whole run took about 100 minutes against the 90 it is allowed.
+Times are wall minutes of each run in the CI run of b7aad2d, with eight runs sharing eight cores. The seconds a carrier cycle count the servo pre-run, and only runs that reached their end. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 14 s of wall time, and the whole run took about 118 minutes against the 90 it is allowed. Runs without the cap were no faster in the system and release benches.
 
 | Bench | What it does | Rows | Minutes a run | Seconds a carrier cycle |
 |---|---|---|---|---|
-| system | carrier onset from the zero state at 1 mA, start-up, wait, search and freeze, 20 measured cycles | function_typical, function, quiescent, gate_stress, code_centred, toff_error | 45 to 51 | 10.9 to 12.3 (246 cycles) |
-| recovery | rail held from the running state, a dip sized for the corner, pg fall and rerun | recalibration, active_rerun, code_settled | 44 to 53 | about 10 (about 290) |
-| release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 38 to 41 (fast_hot stopped at 17) | 11.2 to 12.0 (206) |
-| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 31.5 at fast_hot (tt and slow_cold stopped at 12) | 9.2 (206) |
-| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 25 to 26 | 11.1 to 11.4 (136) |
-| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 41 to 43 (calibration 28 to 29, forced 12 to 14) | 11.4 to 12.0 calibrated (146), 7.4 to 8.3 forced (100) |
+| system | carrier onset from the zero state at 1 mA, start-up, wait, search and freeze, 20 measured cycles | function_typical, function, quiescent, gate_stress, code_centred, toff_error | 50 to 55 | 12.1 to 13.5 (246 cycles) |
+| recovery | rail held from the running state, a dip sized for the corner, pg fall and rerun | recalibration, active_rerun, code_settled | 44 to 54 | about 10 (about 290) |
+| release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 37 to 42 | 10.8 to 12.3 (206) |
+| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 39 at fast_hot (tt and slow_cold stopped at 10 to 11) | 11.4 (206) |
+| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 23.5 | 10.4 (136) |
+| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 46 to 49 (calibration 31 to 33, forced 15 to 16) | 12.8 to 13.5 calibrated (146), 9.1 to 9.7 forced (100) |
 | reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 to 0.2 |  |
 | regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |  |
 | bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |  |
