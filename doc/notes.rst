@@ -82,6 +82,8 @@ Arm edge as a restored inverter
   coil current reversed. Newton loses that point on 1 ns steps all the same, so the cap is kept. The
   same runs without the cap took 11 to 14 s a carrier cycle with eight runs on the machine, no faster
   than the capped runs of the CI run of 8c28b9f, so in these benches the cap is not what makes CI long.
+  Held at the rail, the cap does cost time: ten cycles of the forced efficiency deck at tt took 55 s
+  without it and 78 s with it (signoff sim, schematic).
 
 Efficiency runs in different states
   An earlier trapezoidal run measured 73.7% at the calibrated code 13 and 77.5% and 77.1% at codes 12
