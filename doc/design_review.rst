@@ -143,9 +143,9 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - A passive rail of at least 1.55 V at slow_cold, with the trip below it at every corner. Before
        en_hv a diode-connected replica holds each switch gate just under threshold, so the switch
        conducts through its channel when its ac node rises above the rail.
-     - supervisor (passive_rail, uv_trip_margin): passive rail 1.854, 1.890 and 1.807 V, trip margin
-       0.735, 0.625 and 0.871 V at tt, slow_cold and fast_hot. startup: en_hv now rises at slow_cold
-       (9.4 us), but the active rail at code 0000 stays near 1.25 V and pg never rises there.
+     - supervisor (passive_rail, uv_trip_margin): passive rail 1.859, 1.889 and 1.804 V, trip margin
+       0.739, 0.624 and 0.868 V at tt, slow_cold and fast_hot (CI run of b7aad2d, schematic). startup:
+       the runs at tt and slow_cold stop at 3.875 us, so the start at slow_cold is not shown yet.
    * - DR15
      - The trim range was not centred and code 0000 left the switch nearly passive.
      - high
@@ -163,9 +163,10 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - On a 3.3 V rail the off-state bridge devices pass the 3.3 V gate rating.
      - high
      - By design (cascode or gate limit, shorter body-diode conduction).
-     - gate_stress and gate_stress_release, with the device printed. Not fixed: rect_core at fast_hot
-       read 3.70 V, MN1 gate to drain (3.77 V on MN2 before the passive-start changes), an ac node
-       above the rail through the body diode during the 4.9 ns turn-on.
+     - gate_stress and gate_stress_release, with the device printed. Not fixed: the CI run of b7aad2d
+       gave 3.64 V at fast_hot in the system bench and 3.98 V through the release (schematic), and
+       rect_core at fast_hot read 3.70 V, MN1 gate to drain, an ac node above the rail through the body
+       diode during the 4.9 ns turn-on (signoff sim, schematic).
    * - DR18
      - An inverted early/late sense would pass every row.
      - medium
@@ -182,9 +183,9 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - Even a trip below the passive rail starts too late at slow_cold on a 1.17 V passive rail.
      - high
      - The passive rail raised to at least 1.55 V.
-     - startup (startup at slow_cold) and supervisor (passive_rail). The passive rail is met (DR14) and
-       pg comes at 11.93 us at tt, but pg never rises at slow_cold, where the active rail at code 0000
-       does not climb.
+     - startup (startup at slow_cold) and supervisor (passive_rail). The passive rail is met (DR14), and
+       the system bench at slow_cold reached pg at 11.5 us and froze a code (CI run of b7aad2d,
+       schematic). The start-up run at slow_cold stops at 3.875 us, so the row has no figure yet.
    * - DR21
      - At fast_hot the rail can pass 3.2 V at start-up before ref_ok enables the clamp.
      - high
