@@ -72,8 +72,13 @@ crossings: all
 mismatch300: all
 	signoff sim signoff/outrect.toml reference --corner tt --samples 300 --at temp=-20,85
 
-# Running state of the held-rail benches, from a held-rail run at typical (writes benches/running.inc)
-.PHONY: running
+# Running state of the held-rail benches, from a held-rail run at typical (writes benches/running.inc),
+# then the carrier amplitude of every whole-circuit run from it (writes benches/amplitude.inc)
+.PHONY: running amplitude
 running: all
 	signoff sim benches/offline.toml running_state --corner tt
 	$(PYTHON) benches/make_running.py
+	$(PYTHON) benches/make_amplitude.py
+
+amplitude: all
+	$(PYTHON) benches/make_amplitude.py

@@ -5,7 +5,8 @@
 .include $ROOT/benches/link.inc
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
-.param amp=0.45 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n step_up=9u running=1
+.include $ROOT/benches/amplitude.inc
+.param amp={amp_servo} preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n step_up=3u running=1
 .include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 
@@ -22,14 +23,7 @@ bload vreg 0 i = v(loadlevel) * min(1, max(v(vreg), 0) / 0.6)
 
 .control
 set num_threads=1
-* the servo holds the rail at the light load, so the step sits well after its runs
-alterparam step_up = 100u
-let servo_first = 0.35
-.endc
-.include $ROOT/benches/servo.inc
-.control
 * the rail is held while the tank rings up, then runs free through the step
-alterparam step_up = 3u
 alterparam preset = $&preset_value
 alterparam hold = 2u
 reset

@@ -5,7 +5,8 @@
 .include $ROOT/benches/link.inc
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
-.param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n release=9u running=1
+.include $ROOT/benches/amplitude.inc
+.param amp={amp_servo} preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n release=3u running=1
 .include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 
@@ -27,13 +28,6 @@ bload vreg 0 i = v(loadlevel) * min(1, max(v(vreg), 0) / 0.6)
 
 .control
 set num_threads=1
-* the servo holds the rail at the full load, so the release sits well after its runs
-alterparam release = 100u
-let servo_first = 0.5
-.endc
-.include $ROOT/benches/servo.inc
-.control
-alterparam release = 3u
 alterparam preset = $&preset_value
 alterparam hold = 2u
 reset

@@ -5,7 +5,8 @@
 .include $ROOT/benches/link.inc
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
-.param amp=0.5 preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n running=1
+.include $ROOT/benches/amplitude.inc
+.param amp={amp_servo} preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n running=1
 .include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 .csparam load_value={iload}
@@ -27,10 +28,6 @@ bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 
 .control
 set num_threads=1
-let servo_first = 0.5
-.endc
-.include $ROOT/benches/servo.inc
-.control
 * the measured run starts from the zero state
 alterparam running = 0
 reset

@@ -21,6 +21,15 @@ Servo runs
   amplitude to 1.2 times that, and the mean current into the holding source read on both plateaus. The
   amplitude at which that current is zero holds the rail by itself.
 
+Servo repeated in every run
+  Every whole-circuit run began with its own 4.6 us servo, 46 of its 136 to 290 carrier cycles, and
+  the servo found the same amplitude each time for the same corner, rail and load, so about a fifth
+  of the CI run went into repeating it. Fix: the servo is a bench of its own (benches/servo.sp), which
+  ``make running`` runs at the three sign-off corners for the four rails and loads that the runs use.
+  benches/amplitude.inc holds the results, and each deck takes its amplitude from it by the corner's
+  vcore, rail and load, and stops when none is listed. The include carries a digest of the netlists
+  and bench files that the servo ran with, and a test fails when they change without ``make running``.
+
 Held-rail start from the running state
   A held-rail bench that starts from zero spends about 6.5 us bringing the chip up before its servo
   and again before its measurement. The operating point of the whole chip with the rail held does not
@@ -198,7 +207,7 @@ Passive start
   ac node the rail reached 1.56 V from a 1.5 V preset, but from the zero state the chip stalled at
   0.58 V, because below about 0.9 V the pass devices don't conduct and the released gates float low, so
   both switches turn on. A transmission gate from each PMOS gate to the opposite ac node while en_hv is
-  low no longer stalls, since its PMOS half lifts the gate whenever that node is above |Vtp|, but the
+  low no longer stalls, since its PMOS half lifts the gate whenever that node is above the PMOS threshold, but the
   switch then stays on for the whole half-cycle and conducts backwards while its own ac node is below
   the rail. From the zero state at slow_cold (core alone, 0.1 mA, carrier for 2.0 V at 1 mA) the rail
   settled at 1.49 V, against 2.10 V and still rising at 12 us without it. Fix: while en_hv is low the

@@ -86,7 +86,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 | xschem | leaf schematics and the xschemrc |
 | spice | rectifier.spice, supply.spice, cal_io.spice and outrect.spice above the leaves |
 | rtl | cal_logic.sv, its cosim wrapper and the Verilator build |
-| benches | ngspice decks, the shared link and servo fragments |
+| benches | ngspice decks, the shared link, the running state and the servo amplitudes with their generators |
 | outrect | Python measurement code |
 | layout | Magic script of each drawn block, KLayout snapshot script |
 | signoff | outrect.toml, rect_delay.toml (drawn checks of the delay line), the copied limits, pending |
@@ -95,7 +95,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 ## Benches
 
-Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each finds its fixed carrier amplitude in a servo pre-run of its own (benches/servo.inc) and prints it as amp_v.
+Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each runs at a fixed carrier amplitude, the one that holds its rail and load by itself, which the servo bench (benches/servo.sp) finds from the running state and `make running` writes into benches/amplitude.inc for each sign-off corner, rail and load. Each run prints it as amp_v, and a test fails when a netlist or bench has changed since the amplitudes were written.
 
 Times are wall minutes of each run in the CI run of b7aad2d, with eight runs sharing eight cores. The seconds a carrier cycle count the servo pre-run, and only runs that reached their end. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 14 s of wall time, and the whole run took about 118 minutes against the 90 it is allowed. Runs without the cap were no faster in the system and release benches.
 
