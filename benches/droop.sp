@@ -6,7 +6,7 @@
 .model cal_cosim d_cosim simulation="$ROOT/build/cosim/cal_logic.so" delay=100p
 
 .include $ROOT/benches/amplitude.inc
-.param amp={amp_servo} preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n step_up=3u running=1
+.param amp={servo_amplitude(vdd, 100u)} preset=0 hold=1n servo_step=1 servo_ratio=1 dip_start=1 dip_length=1u dip_depth=1 clock_delay=75n step_up=3u running=1
 .include $ROOT/benches/solver.inc
 .csparam preset_value={vdd}
 

@@ -19,5 +19,5 @@ def test_every_run_has_an_amplitude():
     for corner, vcore in make_amplitude.CORNERS.items():
         for rail, load in make_amplitude.CONDITIONS:
             rail = rail or make_amplitude.RAILS[corner]
-            assert (f"(abs(vcore - {vcore}) < 1m ? 1 : 0) * (abs(vdd - {rail}) < 1m ? 1 : 0)"
-                    f" * (abs(iload / {load:g} - 1) < 1m ? 1 : 0)") in text, (corner, rail, load)
+            assert (f"(abs(vcore - {vcore}) < 1m ? 1 : 0) * (abs(rail - {rail}) < 1m ? 1 : 0)"
+                    f" * (abs(load / {load:g} - 1) < 1m ? 1 : 0)") in text, (corner, rail, load)
