@@ -6,35 +6,46 @@ PYTHON_EXE ?= python3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
+LVS_VIEWS := build/lvs/rect_bridge.spice
 
 .PHONY: all netlists layout layout_png cosim system test pytest signoff clean
 all: netlists layout cosim
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_VIEWS)
 
-# xschem can exit 0 without writing a netlist, so the rule checks for the subcircuit
+# xschem can exit 0 without writing a netlist, so the recipe checks for the subcircuit
+define netlist
+@mkdir -p $(@D) build/xschem_home/.xschem
+@rm -f $@
+cd xschem && HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschemrc \
+  --tcl 'set top_is_subckt 1; set undo_type memory$(1)' -o $(CURDIR)/$(@D) $*.sch >/dev/null
+@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+endef
+
 build/spice/%.spice: xschem/%.sch xschem/xschemrc
-	@mkdir -p build/spice build/xschem_home/.xschem
-	@rm -f $@
-	cd xschem && HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschemrc \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/spice $*.sch >/dev/null
-	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	$(call netlist,)
+
+# LVS view of a drawn block: wire estimates marked lvs_ignore=open are left out
+build/lvs/%.spice: xschem/%.sch xschem/xschemrc
+	$(call netlist,; set lvs_ignore 1)
 
 # Drawn blocks, each from its own Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/gds/rect_delay.gds
+LAYOUTS := build/gds/rect_delay.gds build/gds/rect_bridge.gds
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/gds/$*.log"; exit 1; }
 
-# Snapshot for the design notes, committed
-layout_png: build/gds/rect_delay.gds
-	$(PYTHON_EXE) layout/snapshot.py $< doc/rect_delay_layout.png 1400
+# Snapshots for the design notes, committed
+layout_png: doc/rect_delay_layout.png doc/rect_bridge_layout.png
+
+doc/%_layout.png: build/gds/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 1400
 
 include rtl/cosim.mk
 
@@ -44,8 +55,8 @@ system: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn delay line has its own analog configuration
-CONFIGS := signoff/outrect.toml signoff/rect_delay.toml
+# Each drawn block has its own analog configuration
+CONFIGS := signoff/outrect.toml signoff/rect_delay.toml signoff/rect_bridge.toml
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -581,3 +581,52 @@ Efficiency at fast_hot after the passive-start changes
   switch lost 127 against 116 uW. At tt and slow_cold the control supply took 658 and 469 uW (76.6%
   and 75.9%). The extra 110 uA or so that vctl draws at fast_hot is not traced yet, and the row is
   listed.
+
+Layout of rect_bridge
+---------------------
+
+The bridge is drawn by layout/rect_bridge.tcl with the row and channel helpers of layout/rows.tcl,
+and its drawn checks run in signoff/rect_bridge.toml. Each switch is four units of 10 um fingers,
+and the units of the two switches alternate ABBAABBA in one row, so MP1 and MP2 share a centroid, as
+do MN1 and MN2 in the row below. Over each row three metal3 bands of 2.9 um take the two ac nodes and
+the common terminal (vrect or vss) straight off the finger stripes, and the ac bands meet on 2.4 um
+metal4 bars at the block's sides, where ac1 and ac2 are labelled. The PMOS row sits in its own well
+inside an n+ ring at vrect, and the p+ substrate ring at vss runs round the whole block with strips
+between the rows, because a PMOS drain that passes the rail is the emitter of a vertical PNP. The gate
+limiters, the rail sense and the limit switch face a channel below the pair, and the limit capacitor
+stands beside the switch rows. The snapshot is written by ``make layout_png``.
+
+.. image:: rect_bridge_layout.png
+   :width: 100%
+
+The on-resistance row drives each switch in turn with its gate pulled to vss through 100 ohm and its
+ac node pushing about 13 mA into the reservoir through 50 ohm (``signoff run signoff/rect_bridge.toml``).
+The limit of 25 ohm is the PMOS conduction share of the loss budget at 2.5 V and 1 mA, 170 uW at
+2.6 mA rms. The extraction is capacitance only, so the straps' resistance is not in the figure, and
+the two views agree to 0.01 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switch resistance, extracted
+     - Switch resistance, schematic
+   * - tt
+     - 14.46 ohm
+     - 14.46 ohm
+   * - slow_cold
+     - 18.42 ohm
+     - 18.42 ohm
+   * - fast_hot
+     - 11.27 ohm
+     - 11.27 ohm
+
+The block is 8975 um2, and its wiring adds 807 fF in place of the 900 fF of wire estimates that the
+schematic carries for simulation (the LVS view leaves them out).
+
+Contacts where a ring strip meets a side
+  The first drawn bridge had four Cnt.b errors at the bottom corners of the substrate ring, with
+  contacts 0.175 um apart. Magic splits the contact regions of a strip and a side where they touch and
+  fills each piece on its own, so the end contacts of the two arrays can come closer than 0.18 um,
+  depending on the ring's height. Fix: the script clears the contacts from a 0.4 um stretch of each
+  strip where it meets a side, and paints back the diffusion and metal1 there.
