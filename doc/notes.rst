@@ -588,9 +588,9 @@ Layout of rect_bridge
 The bridge is drawn by layout/rect_bridge.tcl with the row and channel helpers of layout/rows.tcl,
 and its drawn checks run in signoff/rect_bridge.toml. Each switch is four units of 10 um fingers,
 and the units of the two switches alternate ABBAABBA in one row, so MP1 and MP2 share a centroid, as
-do MN1 and MN2 in the row below. Over each row three metal3 bands of 2.9 um take the two ac nodes and
-the common terminal (vrect or vss) straight off the finger stripes, and the ac bands meet on 2.4 um
-metal4 bars at the block's sides, where ac1 and ac2 are labelled. The PMOS row sits in its own well
+do MN1 and MN2 in the row below. Over each row three bands of 2.9 um, stacked on metal3 to metal5, take the two ac
+nodes and the common terminal (vrect or vss) straight off the finger stripes, and the ac bands meet
+on 2.4 um metal4 bars at the block's sides, where ac1 and ac2 are labelled. The PMOS row sits in its own well
 inside an n+ ring at vrect, and the p+ substrate ring at vss runs round the whole block with strips
 between the rows, because a PMOS drain that passes the rail is the emitter of a vertical PNP. The gate
 limiters, the rail sense and the limit switch face a channel below the pair, and the limit capacitor
@@ -602,8 +602,8 @@ stands beside the switch rows. The snapshot is written by ``make layout_png``.
 The on-resistance row drives each switch in turn with its gate pulled to vss through 100 ohm and its
 ac node pushing about 13 mA into the reservoir through 50 ohm (``signoff run signoff/rect_bridge.toml``).
 The limit of 25 ohm is the PMOS conduction share of the loss budget at 2.5 V and 1 mA, 170 uW at
-2.6 mA rms. The extraction is capacitance only, so the straps' resistance is not in the figure, and
-the two views agree to 0.01 ohm.
+2.6 mA rms. The extraction is capacitance only, so the straps' resistance is not in the figure (see
+the entry below), and the two views agree to 0.01 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -621,7 +621,7 @@ the two views agree to 0.01 ohm.
      - 11.27 ohm
      - 11.27 ohm
 
-The block is 8975 um2, and its wiring adds 807 fF in place of the 900 fF of wire estimates that the
+The block is 8975 um2, and its wiring adds 936 fF in place of the 900 fF of wire estimates that the
 schematic carries for simulation (the LVS view leaves them out).
 
 Contacts where a ring strip meets a side
@@ -630,3 +630,11 @@ Contacts where a ring strip meets a side
   fills each piece on its own, so the end contacts of the two arrays can come closer than 0.18 um,
   depending on the ring's height. Fix: the script clears the contacts from a 0.4 um stretch of each
   strip where it meets a side, and paints back the diffusion and metal1 there.
+
+Strap resistance
+  The first drawn bridge ran its bands on metal3 alone. A one-off extraction with wire resistance
+  (the configuration copied with parasitics = "rc", ``signoff sim ... bridge --corner tt``) gave
+  17.65 ohm at tt against 14.46 ohm from the capacitance-only view, so the straps and the generated
+  stripes added about 3.2 ohm, or 22% of the switch's conduction loss. Fix: every band is doubled on
+  metal4 and, over its own row, on metal5. The same extraction then gave 15.91 ohm. Sign-off keeps the
+  capacitance-only extraction, so the row's figure leaves out those 1.45 ohm.

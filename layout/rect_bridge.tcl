@@ -62,7 +62,9 @@ set pmos_pitch 12.1
 set nmos_pitch 10.7
 
 # Straps carry the conduction pulses, about 13 mA peak and 2.6 mA rms at 1 mA of load.
-# Metal3 bands of 2.9 um keep that far under the process limit of 2 mA/um average.
+# Bands of 2.9 um keep that far under the process limit of 2 mA/um average. Their
+# resistance is left out of the capacitance-only extraction, so they are stacked on
+# metal3 to metal5 to keep it small against the switch.
 set band_width 2.9
 set band_gap 0.45
 
@@ -196,9 +198,15 @@ foreach y [list $p_bottom $p_top $p_small $p_middle] {
 
 # Straps
 
-proc band {bands net x1 x2} {
+# Every band is doubled on metal4, except where a bar needs the layer, and on metal5 over
+# its own row
+proc band {bands net x1 x2 {x1_upper ""} {x2_upper ""}} {
     lassign [dict get $bands $net] low high
+    if {$x1_upper eq ""} {set x1_upper $x1}
+    if {$x2_upper eq ""} {set x2_upper $x2}
     rect metal3 $x1 $low $x2 $high
+    rect metal4 $x1_upper $low $x2_upper $high
+    via via3 [expr {$x1_upper + 0.3}] [expr {$low + 0.1}] [expr {$x2_upper - 0.3}] [expr {$high - 0.1}]
 }
 
 proc band_via {layer bands net x half} {
@@ -232,7 +240,15 @@ band $pmos_bands ac2 $array_left [expr {$right + $bar_half}]
 band $pmos_bands vrect [expr {$vrect_x - 0.5}] [expr {$n_right + 0.5}]
 band $nmos_bands ac1 [expr {$left - $bar_half}] $nmos_right
 band $nmos_bands ac2 $nmos_left [expr {$right + $bar_half}]
-band $nmos_bands vss [expr {$left - 0.5}] [expr {$right + 0.5}]
+band $nmos_bands vss [expr {$left - 0.5}] [expr {$right + 0.5}] \
+    [expr {$left + $bar_half + 0.4}] [expr {$right - $bar_half - 0.4}]
+foreach {bands x1 x2} [list $pmos_bands $array_left $array_right $nmos_bands $nmos_left $nmos_right] {
+    dict for {net range} $bands {
+        lassign $range low high
+        rect metal5 $x1 $low $x2 $high
+        via via4 [expr {$x1 + 0.3}] [expr {$low + 0.1}] [expr {$x2 - 0.3}] [expr {$high - 0.1}]
+    }
+}
 ring_tie $pmos_bands vrect $n_left
 ring_tie $pmos_bands vrect $n_right
 ring_tie $nmos_bands vss $left
