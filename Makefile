@@ -12,29 +12,41 @@ all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
-# xschem can exit 0 without writing a netlist, so the rule checks for the subcircuit
+# xschem can exit 0 without writing a netlist, so each netlist rule checks for the subcircuit.
+# $(1) is extra Tcl for the netlister.
+define netlist
+@mkdir -p $(@D) build/xschem_home/.xschem
+@rm -f $@
+cd xschem && HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschemrc \
+  --tcl 'set top_is_subckt 1; $(1)set undo_type memory' -o $(CURDIR)/$(@D) $*.sch >/dev/null
+@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+endef
+
 build/spice/%.spice: xschem/%.sch xschem/xschemrc
-	@mkdir -p build/spice build/xschem_home/.xschem
-	@rm -f $@
-	cd xschem && HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschemrc \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/spice $*.sch >/dev/null
-	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	$(call netlist,)
+
+# LVS view of a drawn block, without the wire estimates (lvs_ignore=open) that its extraction replaces
+build/lvs/%.spice: xschem/%.sch xschem/xschemrc
+	$(call netlist,set lvs_ignore 1; )
 
 # Drawn blocks, each from its own Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/gds/rect_delay.gds
+LAYOUTS := build/gds/rect_delay.gds build/gds/rect_comparator.gds
+LVS_NETLISTS := $(patsubst build/gds/%.gds,build/lvs/%.spice,$(LAYOUTS))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(LVS_NETLISTS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/gds/$*.log"; exit 1; }
 
-# Snapshot for the design notes, committed
-layout_png: build/gds/rect_delay.gds
-	$(PYTHON_EXE) layout/snapshot.py $< doc/rect_delay_layout.png 1400
+# Snapshots for the design notes, committed
+layout_png: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
+
+doc/%_layout.png: build/gds/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 1400
 
 include rtl/cosim.mk
 

@@ -491,6 +491,12 @@ Coupled bottom plates
   group's plate, with the switches spaced to stand over their groups. The b nets now carry 2.6, 3.9,
   5.9 and 9.4 fF of wiring, close to their weights.
 
+Floating input well of rect_comparator
+  The first comparator layout failed LVS with MP1B and its dummy on an NWell of their own, apart
+  from vrect. The island's tie stood past its last device, and the vrect track was drawn only as far
+  as the device terminals on it, so the tie's metal5 drop landed beside the track. Fix: the well and
+  substrate ties widen their nets' track spans like any other terminal.
+
 Fixed delay after extraction
   The extracted delay line keeps the ladder's range and steps but is about 4.6 ns slower at every
   code. The wiring adds 58 fF to ramp, against the 15 fF estimate it replaces, and 20 fF to rampf,

@@ -4,12 +4,15 @@
 # channel's metal4 tracks on metal3 stubs, PMOS on metal5 stubs, so the rows
 # never compete for a column. A row entry is {name type w_finger l nf drain gate source},
 # "gap" for a tap column, or {well NET} to start an n-well island on its own body net.
+# Islands on different nets need 1.8 um between them (NW.b1), so well_space leaves room
+# for a substrate tap column as well.
 
 set track_pitch 0.6
 set track_width 0.3
 set rail_width 1.5
 set rail_gap 0.45
 set quiet_gap 0.9
+set well_space 3.0
 set plate_nets {}
 set net_span {}
 set device_box {}
@@ -106,7 +109,7 @@ proc device_terminals {entry bbox} {
 # Returns {bboxes terminals taps end wells}: taps are {x body}, wells {body x_start x_end}.
 # The optional move command gets a device's name and box and may return a new left edge.
 proc place_row {row y_edge align body {move ""}} {
-    global device_box
+    global device_box well_space
     set x 0.0
     set bboxes {}
     set terminals {}
@@ -120,7 +123,10 @@ proc place_row {row y_edge align body {move ""}} {
             continue
         }
         if {[lindex $entry 0] eq "well"} {
-            if {$x > $well_start} {lappend wells [list $body $well_start $x]}
+            if {$x > $well_start} {
+                lappend wells [list $body $well_start $x]
+                set x [expr {$x + $well_space}]
+            }
             set body [lindex $entry 1]
             set well_start $x
             continue
@@ -284,6 +290,7 @@ proc tap_stubs {side taps y} {
         lassign $tap x net
         cut via1 $x $y
         stub_$side $net $x $y tap
+        extend_span $net $x
     }
 }
 
@@ -320,4 +327,48 @@ proc label_ports {ports x_port} {
         label $net c metal4
         port make $index
     }
+}
+
+# MIM capacitors
+
+# First x from low to high where a metal5 drop onto net's track clears every PMOS stub
+# that comes down to the same or a lower track
+proc free_column {net low high terminals} {
+    global track_y
+    set y_net [dict get $track_y $net]
+    for {set x $low} {$x <= $high} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach terminal $terminals {
+            lassign $terminal other x_stub
+            if {[dict get $track_y $other] <= $y_net && abs($x_stub - $x) < 0.6} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return [snap $x]}
+    }
+    error "no free column for $net between $low and $high"
+}
+
+# A cap_cmim of w by l hung from y_top at x. The bottom plate drops straight onto its
+# track, the top plate reaches a metal5 pad on its left through a topmetal1 sheet.
+# Returns the right edge.
+proc mim_cap {name x y_top w l top bottom pmos_terminals} {
+    box values [snap $x] 0 [snap $x] 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [snap $x] [snap [expr {$y_top - ($y2 - $y1)}]]
+    lassign [box values] x1 y x2 y2
+    select clear
+
+    set pad_right [expr {$x - 0.8}]
+    set pad_left [expr {$pad_right - 2.0}]
+    set pad_bottom [expr {$y_top - 3.0}]
+    rect metal6 $pad_left [expr {$y + 0.6}] [expr {$x2 - 0.6}] [expr {$y_top - 0.6}]
+    rect metal5 $pad_left $pad_bottom $pad_right [expr {$y_top - 0.6}]
+    via via5 [expr {$pad_left + 0.35}] [expr {$pad_bottom + 0.35}] [expr {$pad_right - 0.35}] [expr {$y_top - 0.95}]
+    drop $top [free_column $top [expr {$pad_left + 0.15}] [expr {$pad_right - 0.15}] $pmos_terminals] [expr {$y_top - 1.0}]
+    drop $bottom [free_column $bottom [expr {$x + 0.5}] [expr {$x2 - 0.5}] $pmos_terminals] [expr {$y_top - 1.0}]
+    return $x2
 }

@@ -100,11 +100,11 @@ C {lab_pin.sym} -20 640 0 0 {name=l60 lab=x}
 C {lab_pin.sym} 20 670 0 1 {name=l61 lab=out}
 C {lab_pin.sym} 20 640 0 1 {name=l62 lab=vrect}
 T {beats the start-up nudge} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 640 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 640 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 320 610 0 0 {name=l63 lab=out}
 C {lab_pin.sym} 320 670 0 1 {name=l64 lab=vss}
 T {wire load estimate} 360 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 640 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 640 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 640 610 0 0 {name=l65 lab=x1}
 C {lab_pin.sym} 640 670 0 1 {name=l66 lab=vss}
 T {wire load estimate} 680 550 0 0 0.2 0.2 {}

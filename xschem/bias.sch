@@ -32,7 +32,7 @@ C {lab_pin.sym} 1260 0 0 0 {name=l16 lab=pd}
 C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=pd}
 C {lab_pin.sym} 1300 0 0 1 {name=l18 lab=vrect}
 T {matches M3} 1320 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=ng}
 C {lab_pin.sym} 1600 30 0 1 {name=l20 lab=vss}
 T {wire load estimate} 1640 -90 0 0 0.2 0.2 {}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 2220 320 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 2260 350 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 2260 320 0 1 {name=l58 lab=vss}
 T {fixed vbn diode, 5 uA} 2280 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C2 model=cparasitic C=200f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C2 model=cparasitic C=200f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 610 0 0 {name=l59 lab=vbn}
 C {lab_pin.sym} 0 670 0 1 {name=l60 lab=vss}
 T {long bias line} 40 550 0 0 0.2 0.2 {}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 620 640 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 660 670 0 1 {name=l67 lab=vbp}
 C {lab_pin.sym} 660 640 0 1 {name=l68 lab=vrect}
 T {vbp unit, 2.5 uA} 680 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 640 0 0 {name=C3 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 640 0 0 {name=C3 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 960 610 0 0 {name=l69 lab=vbp}
 C {lab_pin.sym} 960 670 0 1 {name=l70 lab=vss}
 T {bias line} 1000 550 0 0 0.2 0.2 {}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1580 640 0 0 {name=l76 lab=vbnc}
 C {lab_pin.sym} 1620 670 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1620 640 0 1 {name=l78 lab=vss}
 T {Vov above vbn for cascode} 1640 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 640 0 0 {name=C4 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1920 640 0 0 {name=C4 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1920 610 0 0 {name=l79 lab=vbnc}
 C {lab_pin.sym} 1920 670 0 1 {name=l80 lab=vss}
 T {bias line} 1960 550 0 0 0.2 0.2 {}
@@ -142,7 +142,7 @@ C {lab_pin.sym} -20 960 0 0 {name=l86 lab=vbpc}
 C {lab_pin.sym} 20 990 0 1 {name=l87 lab=vbpc}
 C {lab_pin.sym} 20 960 0 1 {name=l88 lab=vrect}
 T {Vov below vbp for cascode} 40 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 960 0 0 {name=C5 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 960 0 0 {name=C5 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 320 930 0 0 {name=l89 lab=vbpc}
 C {lab_pin.sym} 320 990 0 1 {name=l90 lab=vss}
 T {bias line} 360 870 0 0 0.2 0.2 {}

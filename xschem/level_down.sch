@@ -32,7 +32,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=out}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vcore}
 T {PMOS 2x for vcore 1.14 V} 940 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
 T {route to the logic} 1230 -60 0 0 0.2 0.2 {}

@@ -70,7 +70,7 @@ C {lab_pin.sym} 880 250 0 0 {name=l38 lab=out_n}
 C {lab_pin.sym} 920 280 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 920 250 0 1 {name=l40 lab=vctl}
 T {output inverter} 940 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 250 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 250 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 220 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 1200 280 0 0 {name=l42 lab=vss}
 T {route to the delay code} 1230 190 0 0 0.2 0.2 {}

@@ -118,7 +118,7 @@ C {lab_pin.sym} 620 640 0 0 {name=l74 lab=nd}
 C {lab_pin.sym} 660 670 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 660 640 0 1 {name=l76 lab=vss}
 T {logic, gate at rail} 680 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 640 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 640 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 960 610 0 0 {name=l77 lab=pg_hv}
 C {lab_pin.sym} 960 670 0 1 {name=l78 lab=vss}
 T {wire load estimate} 1000 550 0 0 0.2 0.2 {}

@@ -92,7 +92,7 @@ T {each node fast at 0.1 uA} -300 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 1 {name=M13 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 100 0 0 {name=l23 lab=vss}
 C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=R17 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 100 0 0 {name=M14 l=0.6u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 100 0 1 {name=l24 lab=vss}
 C {lab_wire.sym} 400 100 0 0 {name=l902 lab=gate}

@@ -40,31 +40,31 @@ C {lab_pin.sym} 2080 300 0 0 {name=l22 lab=vrect}
 C {lab_pin.sym} 2120 330 0 0 {name=l23 lab=gn2}
 C {lab_pin.sym} 2120 300 0 0 {name=l24 lab=vss}
 T {gate limit, 1.2p in 3 ns} 2140 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2520 300 0 0 {name=CW1 model=cparasitic C=200f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2520 300 0 0 {name=CW1 model=cparasitic C=200f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2520 270 0 0 {name=l25 lab=ac1}
 C {lab_pin.sym} 2520 330 0 0 {name=l26 lab=vss}
 T {wire estimate} 2560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2940 300 0 0 {name=CW2 model=cparasitic C=200f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2940 300 0 0 {name=CW2 model=cparasitic C=200f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2940 270 0 0 {name=l27 lab=ac2}
 C {lab_pin.sym} 2940 330 0 0 {name=l28 lab=vss}
 T {wire estimate} 2980 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 620 0 0 {name=CW3 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 620 0 0 {name=CW3 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 590 0 0 {name=l29 lab=gp1}
 C {lab_pin.sym} 0 650 0 0 {name=l30 lab=vss}
 T {wire estimate} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 620 0 0 {name=CW4 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 420 620 0 0 {name=CW4 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 420 590 0 0 {name=l31 lab=gp2}
 C {lab_pin.sym} 420 650 0 0 {name=l32 lab=vss}
 T {wire estimate} 460 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 620 0 0 {name=CW5 model=cparasitic C=200f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 840 620 0 0 {name=CW5 model=cparasitic C=200f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 840 590 0 0 {name=l33 lab=vrect}
 C {lab_pin.sym} 840 650 0 0 {name=l34 lab=vss}
 T {wire estimate} 880 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 620 0 0 {name=CW6 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1260 620 0 0 {name=CW6 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1260 590 0 0 {name=l35 lab=gn1}
 C {lab_pin.sym} 1260 650 0 0 {name=l36 lab=vss}
 T {wire estimate} 1300 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 620 0 0 {name=CW7 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1680 620 0 0 {name=CW7 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1680 590 0 0 {name=l37 lab=gn2}
 C {lab_pin.sym} 1680 650 0 0 {name=l38 lab=vss}
 T {wire estimate} 1720 560 0 0 0.2 0.2 {}

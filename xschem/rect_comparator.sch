@@ -284,11 +284,11 @@ C {lab_pin.sym} 2500 1900 0 0 {name=l184 lab=g1_pmos}
 C {lab_pin.sym} 2540 1930 0 0 {name=l185 lab=gp}
 C {lab_pin.sym} 2540 1900 0 0 {name=l186 lab=vctl}
 T {drives 1.2 pF switch gate} 2560 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2940 1900 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2940 1900 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2940 1870 0 0 {name=l187 lab=vbn}
 C {lab_pin.sym} 2940 1930 0 0 {name=l188 lab=vss}
 T {bias line estimate} 2980 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2220 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2220 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 2190 0 0 {name=l189 lab=toff_out}
 C {lab_pin.sym} 0 2250 0 0 {name=l190 lab=vss}
 T {wire estimate} 40 2160 0 0 0.2 0.2 {}

@@ -348,11 +348,11 @@ C {lab_pin.sym} 1240 2540 0 0 {name=l234 lab=sb}
 C {lab_pin.sym} 1280 2570 0 0 {name=l235 lab=early_hv}
 C {lab_pin.sym} 1280 2540 0 0 {name=l236 lab=vctl}
 T {logic, L for rail} 1300 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2540 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1680 2540 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1680 2510 0 0 {name=l237 lab=vbn}
 C {lab_pin.sym} 1680 2570 0 0 {name=l238 lab=vss}
 T {bias line estimate} 1720 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2540 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 2540 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2100 2510 0 0 {name=l239 lab=top}
 C {lab_pin.sym} 2100 2570 0 0 {name=l240 lab=vss}
 T {wire estimate} 2140 2480 0 0 0.2 0.2 {}

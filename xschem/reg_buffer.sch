@@ -80,7 +80,7 @@ C {lab_pin.sym} 1260 320 0 0 {name=l48 lab=x}
 C {lab_pin.sym} 1300 350 0 1 {name=l49 lab=gate}
 C {lab_pin.sym} 1300 320 0 1 {name=l50 lab=vrect}
 T {overrides M1 when unbiased} 1320 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1600 290 0 0 {name=l51 lab=gate}
 C {lab_pin.sym} 1600 350 0 1 {name=l52 lab=vss}
 T {long gate line} 1640 230 0 0 0.2 0.2 {}

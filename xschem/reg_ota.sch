@@ -78,7 +78,7 @@ C {sg13g2_pr/cap_cmim.sym} 1280 320 0 0 {name=C1 model=cap_cmim w=129e-6 l=129e-
 C {lab_pin.sym} 1280 290 0 0 {name=l47 lab=z}
 C {lab_pin.sym} 1280 350 0 1 {name=l48 lab=vrect}
 T {zero below 100 kHz} 1320 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1600 290 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 1600 350 0 1 {name=l50 lab=vss}
 T {wire load estimate} 1640 230 0 0 0.2 0.2 {}

@@ -108,11 +108,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C19 model=cap_cmim w=18e-6 l=18e-6 m=
 C {lab_pin.sym} 0 930 0 0 {name=l53 lab=vreg}
 C {lab_pin.sym} 0 990 0 1 {name=l54 lab=fb}
 T {cancels the fb input pole} 40 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 960 0 0 {name=C17 model=cparasitic C=200f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 960 0 0 {name=C17 model=cparasitic C=200f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 320 930 0 0 {name=l55 lab=vreg}
 C {lab_pin.sym} 320 990 0 1 {name=l56 lab=vss}
 T {long rail} 360 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 960 0 0 {name=C18 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 960 0 0 {name=C18 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 640 930 0 0 {name=l57 lab=fb}
 C {lab_pin.sym} 640 990 0 1 {name=l58 lab=vss}
 T {wire load estimate} 680 870 0 0 0.2 0.2 {}

@@ -243,15 +243,15 @@ C {lab_pin.sym} 280 1750 0 0 {name=l142 lab=vcore_ok_n}
 C {lab_pin.sym} 320 1780 0 0 {name=l143 lab=vcore_ok}
 C {lab_pin.sym} 320 1750 0 1 {name=l144 lab=vctl}
 T {drives four level_up} 340 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1750 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 1750 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 1720 0 0 {name=l145 lab=en_hv}
 C {lab_pin.sym} 600 1780 0 0 {name=l146 lab=vss}
 T {route to both comparators} 630 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1750 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 1750 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 1720 0 0 {name=l147 lab=vcore_ok}
 C {lab_pin.sym} 900 1780 0 0 {name=l148 lab=vss}
 T {route to four level_up} 930 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1750 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 1750 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 1720 0 0 {name=l149 lab=vbn}
 C {lab_pin.sym} 1200 1780 0 0 {name=l150 lab=vss}
 T {bias line} 1230 1690 0 0 0.2 0.2 {}
