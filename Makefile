@@ -6,34 +6,35 @@ PYTHON_EXE ?= python3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
-LVS_VIEWS := build/lvs/rect_bridge.spice
 
 .PHONY: all netlists layout layout_png cosim system test pytest signoff clean
 all: netlists layout cosim
 
-netlists: $(NETLISTS) $(LVS_VIEWS)
+netlists: $(NETLISTS)
 
-# xschem can exit 0 without writing a netlist, so the recipe checks for the subcircuit
+# xschem can exit 0 without writing a netlist, so each netlist rule checks for the subcircuit.
+# $(1) is extra Tcl for the netlister.
 define netlist
 @mkdir -p $(@D) build/xschem_home/.xschem
 @rm -f $@
 cd xschem && HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile xschemrc \
-  --tcl 'set top_is_subckt 1; set undo_type memory$(1)' -o $(CURDIR)/$(@D) $*.sch >/dev/null
+  --tcl 'set top_is_subckt 1; $(1)set undo_type memory' -o $(CURDIR)/$(@D) $*.sch >/dev/null
 @grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 endef
 
 build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	$(call netlist,)
 
-# LVS view of a drawn block: wire estimates marked lvs_ignore=open are left out
+# LVS view of a drawn block, without the wire estimates (lvs_ignore=open) that its extraction replaces
 build/lvs/%.spice: xschem/%.sch xschem/xschemrc
-	$(call netlist,; set lvs_ignore 1)
+	$(call netlist,set lvs_ignore 1; )
 
 # Drawn blocks, each from its own Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/gds/rect_delay.gds build/gds/rect_bridge.gds
+LAYOUTS := build/gds/rect_delay.gds build/gds/rect_comparator.gds build/gds/rect_bridge.gds
+LVS_NETLISTS := $(patsubst build/gds/%.gds,build/lvs/%.spice,$(LAYOUTS))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(LVS_NETLISTS)
 
 build/gds/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p build/gds
@@ -42,7 +43,7 @@ build/gds/%.gds: layout/%.tcl layout/rows.tcl
 	@test -s $@ || { echo "magic wrote no $@, see build/gds/$*.log"; exit 1; }
 
 # Snapshots for the design notes, committed
-layout_png: doc/rect_delay_layout.png doc/rect_bridge_layout.png
+layout_png: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
 
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 1400
@@ -55,7 +56,7 @@ system: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each drawn block has its own analog configuration
+# Drawn blocks are checked in their own analog configurations
 CONFIGS := signoff/outrect.toml signoff/rect_delay.toml signoff/rect_bridge.toml
 
 signoff: all

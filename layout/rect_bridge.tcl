@@ -47,9 +47,6 @@ set ntap_y [snap [expr {[row_top $pmos_boxes] + 1.0}]]
 well_island 0.0 $pmos_end $channel_top $ntap_y
 tap_stubs nmos $nmos_taps $p_bottom
 tap_stubs pmos $pmos_taps $ntap_y
-foreach tap [list {*}$nmos_taps {*}$pmos_taps] {
-    extend_span {*}[lreverse $tap]
-}
 set p_small [expr {$ntap_y + 3.0}]
 
 # Switch arrays
