@@ -268,9 +268,11 @@ drop_down vrect $vrect_x [lindex [dict get $pmos_bands vrect] 1] 0.8
 # The capacitor's bottom plate lands on the vss band under it, its top plate on the limit track
 set tie_x [expr {$cap_left + 10.0}]
 lassign [dict get $nmos_bands vss] low high
-rect metal4 [expr {$tie_x - 1.0}] [expr {max($low, $cap_bottom + 0.2)}] [expr {$tie_x + 1.0}] $high
-via via3 [expr {$tie_x - 0.8}] [expr {max($low, $cap_bottom + 0.2) + 0.1}] [expr {$tie_x + 0.8}] [expr {$high - 0.1}]
-via via4 [expr {$tie_x - 0.8}] [expr {max($low, $cap_bottom + 0.2) + 0.1}] [expr {$tie_x + 0.8}] [expr {$high - 0.1}]
+set low [expr {max($low, $cap_bottom + 0.2)}]
+rect metal4 [expr {$tie_x - 1.0}] $low [expr {$tie_x + 1.0}] $high
+foreach layer {via3 via4} {
+    via $layer [expr {$tie_x - 0.8}] [expr {$low + 0.1}] [expr {$tie_x + 0.8}] [expr {$high - 0.1}]
+}
 drop_down limit $pad_x $pad_top 0.6
 
 # Gate tracks, the NMOS gates carried down to the channel on metal3 past the small PMOS row
