@@ -594,13 +594,14 @@ Layout of rect_bridge
 The bridge is drawn by layout/rect_bridge.tcl with the row and channel helpers of layout/rows.tcl,
 and its drawn checks run in signoff/rect_bridge.toml. Each switch is four units of 10 um fingers,
 and the units of the two switches alternate ABBAABBA in one row, so MP1 and MP2 share a centroid, as
-do MN1 and MN2 in the row below. Over each row three bands of 2.9 um, stacked on metal3 to metal5, take the two ac
-nodes and the common terminal (vrect or vss) straight off the finger stripes, and the ac bands meet
-on 2.4 um metal4 bars at the block's sides, where ac1 and ac2 are labelled. The PMOS row sits in its own well
-inside an n+ ring at vrect, and the p+ substrate ring at vss runs round the whole block with strips
-between the rows, because a PMOS drain that passes the rail is the emitter of a vertical PNP. The gate
-limiters, the rail sense and the limit switch face a channel below the pair, and the limit capacitor
-stands beside the switch rows. The snapshot is written by ``make layout_png``.
+do MN1 and MN2 in the row below. Over each row three bands of 2.9 um, stacked on metal3 to metal5,
+take ac1, the common terminal (vrect or vss) and ac2 straight off the finger stripes. The ac bands
+meet on 2.4 um metal4 bars, ac1 on the left side of the block and ac2 just right of the switch rows,
+where the two are labelled. The PMOS row sits in its own well inside an n+ ring at vrect, and the p+
+substrate ring at vss runs round the whole block with strips between the rows, because a PMOS drain
+that passes the rail is the emitter of a vertical PNP. The gate limiters, the rail sense and the
+limit switch face a channel below the pair, and the limit capacitor stands beside the switch rows,
+clear of the ac straps. The snapshot is written by ``make layout_png``.
 
 .. image:: rect_bridge_layout.png
    :width: 100%
@@ -627,8 +628,9 @@ the entry below), and the two views agree to 0.01 ohm.
      - 11.27 ohm
      - 11.27 ohm
 
-The block is 8975 um2, and its wiring adds 936 fF in place of the 900 fF of wire estimates that the
-schematic carries for simulation (the LVS view leaves them out).
+The block is 9101 um2, and its wiring adds 920 fF in place of the 900 fF of wire estimates that the
+schematic carries for simulation (the LVS view leaves them out). Each ac node carries about 102 fF to
+vss and 119 fF to vrect, against the 200 fF estimate of each.
 
 Contacts where a ring strip meets a side
   The first drawn bridge had four Cnt.b errors at the bottom corners of the substrate ring, with
@@ -642,5 +644,13 @@ Strap resistance
   (the configuration copied with parasitics = "rc", ``signoff sim ... bridge --corner tt``) gave
   17.65 ohm at tt against 14.46 ohm from the capacitance-only view, so the straps and the generated
   stripes added about 3.2 ohm, or 22% of the switch's conduction loss. Fix: every band is doubled on
-  metal4 and, over its own row, on metal5. The same extraction then gave 15.91 ohm. Sign-off keeps the
-  capacitance-only extraction, so the row's figure leaves out those 1.45 ohm.
+  metal4 and, over its own row, on metal5, and the ac2 bar moved next to the rows. The same
+  extraction of the final layout gives 15.55 ohm. Sign-off keeps the capacitance-only extraction, so
+  the row's figure leaves out those 1.1 ohm.
+
+Unequal ac wiring
+  With the bands in the order ac1, ac2, common and the ac2 bar past the capacitor, ac2 carried 120 fF
+  to vss against 72.6 fF on ac1, and 116 fF to vrect against 90.7 fF, because its middle band lay
+  next to the common band and its straps ran under the capacitor's bottom plate. Fix: the common band
+  sits between the two ac bands, and the capacitor stands right of the ac2 bar. The two nodes now
+  differ by 2 fF, and the coupling between them fell from 79.5 to 23.9 fF.

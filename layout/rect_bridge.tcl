@@ -79,12 +79,13 @@ proc switch_row {names type w l nf ac_nets gate_nets common x0 pitch y0} {
         lappend units [list $side $bbox [device_terminals $entry $bbox]]
     }
 
-    # Bands from the top: ac of side 0, ac of side 1, the common terminal
+    # Bands from the top: ac of side 0, the common terminal, ac of side 1, so that each ac
+    # node has the same neighbours
     lassign [lindex $units 0 1] x1 y1 x2 y2
     set cy [expr {($y1 + $y2) / 2.0}]
     set top [expr {$cy + $w / 2.0 - 0.15}]
     set bands {}
-    foreach net [list {*}$ac_nets $common] {
+    foreach net [list [lindex $ac_nets 0] $common [lindex $ac_nets 1]] {
         set bottom [expr {$top - $band_width}]
         dict set bands $net [list $bottom $top]
         set top [expr {$bottom - $band_gap}]
@@ -157,8 +158,14 @@ foreach x [list $n_left $n_right] {
 }
 rect nwell [expr {$n_left - 1.0}] [expr {$n_bottom - 1.0}] [expr {$n_right + 1.0}] [expr {$n_top + 1.0}]
 
+# The ac1 bar sits on metal4 over the p+ ring's left side and the ac2 bar just past the n+
+# ring, so no ac strap runs under the limit capacitor and both ac nodes see the same wiring.
+# The bars are 2.4 um wide for the same pulses.
+set bar_half 1.2
+set bar_x [dict create ac1 [expr {$n_left - 3.0}] ac2 [expr {$n_right + 2.5}]]
+
 # Limit capacitor beside the switch arrays, its top plate brought out below it on topmetal1
-set cap_left [snap [expr {$n_right + 2.0}]]
+set cap_left [snap [expr {[dict get $bar_x ac2] + $bar_half + 0.8}]]
 set cap_bottom [snap [expr {$p_small + 4.5}]]
 box values $cap_left $cap_bottom $cap_left $cap_bottom
 magic::gencell sg13g2::cap_cmim C1 w 20 l 20
@@ -173,7 +180,7 @@ rect metal6 [expr {$cap_left + 0.8}] $pad_bottom [expr {$cap_right - 0.8}] [expr
 rect metal5 [expr {$pad_x - 1.5}] $pad_bottom [expr {$pad_x + 1.5}] $pad_top
 via via5 [expr {$pad_x - 1.15}] [expr {$pad_bottom + 0.35}] [expr {$pad_x + 1.15}] [expr {$pad_top - 0.35}]
 
-set left [expr {$n_left - 3.0}]
+set left [dict get $bar_x ac1]
 set right [expr {max($n_right + 3.0, $nmos_end + 2.0, $cap_right + 0.5)}]
 set p_top [expr {$n_top + 3.0}]
 
@@ -228,17 +235,15 @@ proc drop_down {net x y_from width} {
     extend_span $net $x
 }
 
-# The ac bars sit on metal4 over the p+ ring's sides, 2.4 um wide for the same pulses, and
 # vrect comes down to the channel between the rings on the left
-set bar_half 1.2
 set vrect_x [expr {$n_left - 0.9}]
 band $pmos_bands ac1 [expr {$left - $bar_half}] $array_right
-band $pmos_bands ac2 $array_left [expr {$right + $bar_half}]
+band $pmos_bands ac2 $array_left [expr {[dict get $bar_x ac2] + $bar_half}]
 band $pmos_bands vrect [expr {$vrect_x - 0.5}] [expr {$n_right + 0.5}]
 band $nmos_bands ac1 [expr {$left - $bar_half}] $nmos_right
-band $nmos_bands ac2 $nmos_left [expr {$right + $bar_half}]
+band $nmos_bands ac2 $nmos_left [expr {[dict get $bar_x ac2] + $bar_half}]
 band $nmos_bands vss [expr {$left - 0.5}] [expr {$right + 0.5}] \
-    [expr {$left + $bar_half + 0.4}] [expr {$right - $bar_half - 0.4}]
+    [expr {$left + $bar_half + 0.4}] [expr {[dict get $bar_x ac2] - $bar_half - 0.4}]
 foreach {bands x1 x2} [list $pmos_bands $array_left $array_right $nmos_bands $nmos_left $nmos_right] {
     dict for {net range} $bands {
         lassign $range low high
@@ -251,7 +256,7 @@ ring_tie $pmos_bands vrect $n_right
 ring_tie $nmos_bands vss $left
 ring_tie $nmos_bands vss $right
 
-foreach net {ac1 ac2} x [list $left $right] {
+dict for {net x} $bar_x {
     set y_low [dict get $track_y $net]
     set y_high [lindex [dict get $pmos_bands $net] 1]
     rect metal4 [expr {$x - $bar_half}] [expr {$y_low - 0.15}] [expr {$x + $bar_half}] $y_high
@@ -307,7 +312,7 @@ proc band_middle {bands net} {
 }
 
 port_label 1 ac1 metal4 $left [band_middle $pmos_bands ac1]
-port_label 2 ac2 metal4 $right [band_middle $pmos_bands ac2]
+port_label 2 ac2 metal4 [dict get $bar_x ac2] [band_middle $pmos_bands ac2]
 port_label 3 vrect metal3 [expr {$n_left + 2.0}] [band_middle $pmos_bands vrect]
 port_label 4 vss metal3 [expr {$left + 2.0}] [band_middle $nmos_bands vss]
 port_label 5 gp1 metal2 [expr {$array_left + 1.0}] [dict get $gp_tracks gp1]
