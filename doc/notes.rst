@@ -599,7 +599,8 @@ take ac1, the common terminal (vrect or vss) and ac2 straight off the finger str
 meet on 2.4 um metal4 bars, ac1 on the left side of the block and ac2 just right of the switch rows,
 where the two are labelled. The PMOS row sits in its own well inside an n+ ring at vrect, and the p+
 substrate ring at vss runs round the whole block with strips between the rows, because a PMOS drain
-that passes the rail is the emitter of a vertical PNP. The gate limiters, the rail sense and the
+that passes the rail is the emitter of a vertical PNP. MP3 and MP4, whose sources are the ac nodes,
+get an n+ ring of their own in the small PMOS row's well. The gate limiters, the rail sense and the
 limit switch face a channel below the pair, and the limit capacitor stands beside the switch rows,
 clear of the ac straps. The snapshot is written by ``make layout_png``.
 
@@ -637,7 +638,8 @@ Contacts where a ring strip meets a side
   contacts 0.175 um apart. Magic splits the contact regions of a strip and a side where they touch and
   fills each piece on its own, so the end contacts of the two arrays can come closer than 0.18 um,
   depending on the ring's height. Fix: the script clears the contacts from a 0.4 um stretch of each
-  strip where it meets a side, and paints back the diffusion and metal1 there.
+  strip where it meets a side, and paints back the diffusion and metal1 there. The n+ rings get the
+  same treatment.
 
 Strap resistance
   The first drawn bridge ran its bands on metal3 alone. A one-off extraction with wire resistance

@@ -44,10 +44,40 @@ stub_row pmos $pmos_terminals
 
 set p_bottom [snap [expr {[row_bottom $nmos_boxes] - 1.0}]]
 set ntap_y [snap [expr {[row_top $pmos_boxes] + 1.0}]]
-well_island 0.0 $pmos_end $channel_top $ntap_y
 tap_stubs nmos $nmos_taps $p_bottom
 tap_stubs pmos $pmos_taps $ntap_y
 set p_small [expr {$ntap_y + 3.0}]
+
+# Where a strip meets a side, Magic cuts the two contact arrays apart and can leave their end
+# contacts 0.175 um from each other, so the contacts are cleared from each junction
+proc clear_junctions {diff contact xs ys} {
+    set low [tcl::mathfunc::min {*}$xs]
+    foreach y $ys {
+        foreach x $xs {
+            set x_far [expr {$x + ($x == $low ? 0.4 : -0.4)}]
+            box values [snap [expr {min($x, $x_far) - 0.1}]] [snap [expr {$y - 0.1}]] \
+                [snap [expr {max($x, $x_far) + 0.1}]] [snap [expr {$y + 0.1}]]
+            erase $contact
+            paint $diff
+            paint metal1
+        }
+    }
+}
+
+# An n+ ring at vrect in its own well
+proc well_ring {x1 y1 x2 y2} {
+    foreach y [list $y1 $y2] {
+        tap_strip hvnsubdiff hvnsubdiffcont $x1 $x2 $y
+    }
+    foreach x [list $x1 $x2] {
+        tap_column hvnsubdiff hvnsubdiffcont $x $y1 $y2
+    }
+    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    clear_junctions hvnsubdiff hvnsubdiffcont [list $x1 $x2] [list $y1 $y2]
+}
+
+# MP3 and MP4 take ac nodes on their sources, so their well is ringed like the switches'
+well_ring -1.0 [expr {$channel_top - 0.5}] [expr {$pmos_end + 1.0}] $ntap_y
 
 # Switch arrays
 
@@ -150,13 +180,7 @@ set n_left [expr {$array_left - 1.0}]
 set n_right [expr {$array_right + 1.0}]
 set n_bottom [expr {$pmos_y - 1.0}]
 set n_top [expr {max([dict get $gp_tracks gp1], [dict get $gp_tracks gp2]) + 1.2}]
-foreach y [list $n_bottom $n_top] {
-    tap_strip hvnsubdiff hvnsubdiffcont $n_left $n_right $y
-}
-foreach x [list $n_left $n_right] {
-    tap_column hvnsubdiff hvnsubdiffcont $x $n_bottom $n_top
-}
-rect nwell [expr {$n_left - 1.0}] [expr {$n_bottom - 1.0}] [expr {$n_right + 1.0}] [expr {$n_top + 1.0}]
+well_ring $n_left $n_bottom $n_right $n_top
 
 # The ac1 bar sits on metal4 over the p+ ring's left side and the ac2 bar just past the n+
 # ring, so no ac strap runs under the limit capacitor and both ac nodes see the same wiring.
@@ -186,19 +210,7 @@ set p_top [expr {$n_top + 3.0}]
 
 substrate_ring $left $p_bottom $right $p_top [list $p_small $p_middle]
 
-# Where a strip meets a side, Magic cuts the two contact arrays apart and can leave their end
-# contacts 0.175 um from each other, so the contacts are cleared from each junction
-foreach y [list $p_bottom $p_top $p_small $p_middle] {
-    foreach x [list $left $right] {
-        set inward [expr {$x < 0 ? 1 : -1}]
-        set x_far [expr {$x + $inward * 0.4}]
-        box values [snap [expr {min($x, $x_far) - 0.1}]] [snap [expr {$y - 0.1}]] \
-            [snap [expr {max($x, $x_far) + 0.1}]] [snap [expr {$y + 0.1}]]
-        erase hvpsubdiffcont
-        paint hvpsubdiff
-        paint metal1
-    }
-}
+clear_junctions hvpsubdiff hvpsubdiffcont [list $left $right] [list $p_bottom $p_top $p_small $p_middle]
 
 # Straps
 
