@@ -629,7 +629,7 @@ the entry below), and the two views agree to 0.01 ohm.
      - 11.27 ohm
      - 11.27 ohm
 
-The block is 9101 um2, and its wiring adds 920 fF in place of the 900 fF of wire estimates that the
+The block is 9101 um2, and its wiring adds 923 fF in place of the 900 fF of wire estimates that the
 schematic carries for simulation (the LVS view leaves them out). Each ac node carries about 102 fF to
 vss and 119 fF to vrect, against the 200 fF estimate of each.
 
