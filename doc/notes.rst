@@ -500,6 +500,12 @@ Coupled bottom plates
   group's plate, with the switches spaced to stand over their groups. The b nets now carry 2.6, 3.9,
   5.9 and 9.4 fF of wiring, close to their weights.
 
+Floating input well of rect_comparator
+  The first comparator layout failed LVS with MP1B and its dummy on an NWell of their own, apart
+  from vrect. The island's tie stood past its last device, and the vrect track was drawn only as far
+  as the device terminals on it, so the tie's metal5 drop landed beside the track. Fix: the well and
+  substrate ties widen their nets' track spans like any other terminal.
+
 Fixed delay after extraction
   The extracted delay line keeps the ladder's range and steps but is about 4.6 ns slower at every
   code. The wiring adds 58 fF to ramp, against the 15 fF estimate it replaces, and 20 fF to rampf,
@@ -590,3 +596,72 @@ Efficiency at fast_hot after the passive-start changes
   switch lost 127 against 116 uW. At tt and slow_cold the control supply took 658 and 469 uW (76.6%
   and 75.9%). The extra 110 uA or so that vctl draws at fast_hot is not traced yet, and the row is
   listed.
+
+Layout of rect_bridge
+---------------------
+
+The bridge is drawn by layout/rect_bridge.tcl with the row and channel helpers of layout/rows.tcl,
+and its drawn checks run in signoff/rect_bridge.toml. Each switch is four units of 10 um fingers,
+and the units of the two switches alternate ABBAABBA in one row, so MP1 and MP2 share a centroid, as
+do MN1 and MN2 in the row below. Over each row three bands of 2.9 um, stacked on metal3 to metal5,
+take ac1, the common terminal (vrect or vss) and ac2 straight off the finger stripes. The ac bands
+meet on 2.4 um metal4 bars, ac1 on the left side of the block and ac2 just right of the switch rows,
+where the two are labelled. The PMOS row sits in its own well inside an n+ ring at vrect, and the p+
+substrate ring at vss runs round the whole block with strips between the rows, because a PMOS drain
+that passes the rail is the emitter of a vertical PNP. MP3 and MP4, whose sources are the ac nodes,
+get an n+ ring of their own in the small PMOS row's well. The gate limiters, the rail sense and the
+limit switch face a channel below the pair, and the limit capacitor stands beside the switch rows,
+clear of the ac straps. The snapshot is written by ``make layout_png``.
+
+.. image:: rect_bridge_layout.png
+   :width: 100%
+
+The on-resistance row drives each switch in turn with its gate pulled to vss through 100 ohm and its
+ac node pushing about 13 mA into the reservoir through 50 ohm (``signoff run signoff/rect_bridge.toml``).
+The limit of 25 ohm is the PMOS conduction share of the loss budget at 2.5 V and 1 mA, 170 uW at
+2.6 mA rms. The extraction is capacitance only, so the straps' resistance is not in the figure (see
+the entry below), and the two views agree to 0.01 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switch resistance, extracted
+     - Switch resistance, schematic
+   * - tt
+     - 14.46 ohm
+     - 14.46 ohm
+   * - slow_cold
+     - 18.42 ohm
+     - 18.42 ohm
+   * - fast_hot
+     - 11.27 ohm
+     - 11.27 ohm
+
+The block is 9101 um2, and its wiring adds 923 fF in place of the 900 fF of wire estimates that the
+schematic carries for simulation (the LVS view leaves them out). Each ac node carries about 102 fF to
+vss and 119 fF to vrect, against the 200 fF estimate of each.
+
+Contacts where a ring strip meets a side
+  The first drawn bridge had four Cnt.b errors at the bottom corners of the substrate ring, with
+  contacts 0.175 um apart. Magic splits the contact regions of a strip and a side where they touch and
+  fills each piece on its own, so the end contacts of the two arrays can come closer than 0.18 um,
+  depending on the ring's height. Fix: the script clears the contacts from a 0.4 um stretch of each
+  strip where it meets a side, and paints back the diffusion and metal1 there. The n+ rings get the
+  same treatment.
+
+Strap resistance
+  The first drawn bridge ran its bands on metal3 alone. A one-off extraction with wire resistance
+  (the configuration copied with parasitics = "rc", ``signoff sim ... bridge --corner tt``) gave
+  17.65 ohm at tt against 14.46 ohm from the capacitance-only view, so the straps and the generated
+  stripes added about 3.2 ohm, or 22% of the switch's conduction loss. Fix: every band is doubled on
+  metal4 and, over its own row, on metal5, and the ac2 bar moved next to the rows. The same
+  extraction of the final layout gives 15.55 ohm. Sign-off keeps the capacitance-only extraction, so
+  the row's figure leaves out those 1.1 ohm.
+
+Unequal ac wiring
+  With the bands in the order ac1, ac2, common and the ac2 bar past the capacitor, ac2 carried 120 fF
+  to vss against 72.6 fF on ac1, and 116 fF to vrect against 90.7 fF, because its middle band lay
+  next to the common band and its straps ran under the capacitor's bottom plate. Fix: the common band
+  sits between the two ac bands, and the capacitor stands right of the ac2 bar. The two nodes now
+  differ by 2 fF, and the coupling between them fell from 79.5 to 23.9 fF.
