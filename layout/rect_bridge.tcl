@@ -2,13 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
-# Own work folder, because rows_begin clears build/gds/mag for the delay line
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
-file delete -force $out_dir/mag_bridge
-file mkdir $out_dir/mag_bridge
-cd $out_dir/mag_bridge
-load rect_bridge
-drc off
+rows_begin rect_bridge
 
 # Small devices
 

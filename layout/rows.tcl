@@ -21,9 +21,10 @@ set device_box {}
 proc rows_begin {cell} {
     global env out_dir
     set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
-    file delete -force $out_dir/mag
-    file mkdir $out_dir/mag
-    cd $out_dir/mag
+    # a work folder for each cell, so that no script clears another's cells
+    file delete -force $out_dir/mag_$cell
+    file mkdir $out_dir/mag_$cell
+    cd $out_dir/mag_$cell
     load $cell
     drc off
 }

@@ -13,7 +13,7 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 ## Results
 
-Every leaf is a transistor schematic. The delay line rect_delay is also drawn and extracted, and is checked on its own (signoff/rect_delay.toml), but the whole-circuit rows below still run on its schematic (see the design notes). The Python model, the logic's own benches and flow, the datasheet and most planted faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
+Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below still run on the schematics with their estimated wire loads (see the design notes). Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit b7aad2d. The commits after it change only signoff/pending, README.md and doc/. The run took about 118 minutes, and both configurations ended SIGNOFF OPEN, with signoff/pending as it stood in that commit. The pending list was then set to the rows that run found open, and `signoff run signoff/rect_delay.toml` on the updated list ended SIGNOFF OPEN again. The whole-circuit configuration was not run again after the update. Every figure is a schematic figure, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
@@ -73,9 +73,9 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make system` | builds the netlists and the logic's cosim library, then runs the whole circuit at typical (`signoff sim signoff/outrect.toml system --corner tt`) |
-| `make test` | runs the measurement tests (pytest) and then `signoff run` on signoff/outrect.toml and signoff/rect_delay.toml |
+| `make test` | runs the measurement tests (pytest) and then `signoff run` on signoff/outrect.toml, signoff/rect_delay.toml and signoff/rect_bridge.toml |
 
-`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_delay.tcl through Magic) and the Verilator model of cal_logic into build/cosim. signoff/rect_delay.toml checks the drawn delay line (DRC, LVS, extraction) and runs the trim bench on its extracted netlist (`signoff extract signoff/rect_delay.toml rect_delay` writes it to build/extracted). The whole-circuit benches of signoff/outrect.toml still use the schematic delay line, because the drawn one is about 4.6 ns slower at every code (design notes). A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
+`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_bridge.tcl, rect_comparator.tcl and rect_delay.tcl through Magic, on the shared row helpers of layout/rows.tcl), their LVS netlists without the wire estimates into build/lvs, and the Verilator model of cal_logic into build/cosim. signoff/rect_delay.toml and signoff/rect_bridge.toml check the drawn blocks (DRC, LVS, extraction) and run their benches on the extracted netlists (`signoff extract signoff/rect_delay.toml rect_delay` writes one to build/extracted). The whole-circuit benches of signoff/outrect.toml still use the schematics, because the drawn delay line is about 4.6 ns slower at every code (design notes). `make running` writes the running state and the servo amplitudes of the whole-circuit benches, and must follow any change to a schematic or a bench fragment. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification from the benches' printed figures. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason, and that list is printed by CI. It also needs ngspice 45 with its XSPICE code models, xschem, Verilator, Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages of requirements.txt and calls `make test`.
 
@@ -89,7 +89,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 | benches | ngspice decks, the shared link, the running state and the servo amplitudes with their generators |
 | outrect | Python measurement code |
 | layout | Magic script of each drawn block, KLayout snapshot script |
-| signoff | outrect.toml, rect_delay.toml (drawn checks of the delay line), the copied limits, pending |
+| signoff | outrect.toml, rect_delay.toml and rect_bridge.toml (drawn checks of the rectifier core), the copied limits, pending |
 | doc | design review table, design notes, layout snapshot |
 | tests | pytest, with its own waveforms in tests/cases |
 
@@ -114,6 +114,7 @@ Times are wall minutes of each run in the CI run of b7aad2d, with eight runs sha
 | bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.1 |  |
 | latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 2 |  |
 | trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1 |  |
+| bridge | rect_bridge alone, each PMOS switch driven on and carrying about 13 mA into the reservoir (signoff/rect_bridge.toml, extracted) | switch_on_resistance |  |  |
 | supervisor | rail ramp up and down, shifters from the zero state and set the wrong way | shifter_held_low | 0.2 |  |
 | cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 0.5 |  |
 | rect_core | rectifier core alone, efficiency at a fixed code (design bench, no row) | | 11 |  |
