@@ -72,6 +72,12 @@ crossings: all
 mismatch300: all
 	signoff sim signoff/outrect.toml reference --corner tt --samples 300 --at temp=-20,85
 
+# Supply state of the small-signal benches, from rail steps at slow_cold and tt (writes benches/supply_state.inc)
+.PHONY: supply_state
+supply_state: all
+	for corner in slow_cold tt; do signoff sim benches/offline.toml supply_state --corner $$corner --out build/supply_state/$$corner || exit 1; done
+	cd benches && $(PYTHON) make_supply_state.py
+
 # Running state of the held-rail benches, from a held-rail run at typical (writes benches/running.inc)
 .PHONY: running
 running: all

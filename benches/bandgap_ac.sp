@@ -20,33 +20,45 @@ xpower gate sense vrect 0 vreg fb v0p4 v0p2 reg_power
 xpgcomp fb vpg ref_ok vrect 0 vbn pg_hv pg_comp
 iload vreg 0 {iload}
 
+* supply state from rail steps, one nodeset block for slow_cold and one for the rest
+.include $ROOT/benches/supply_state.inc
+
 .control
 set num_threads=1
 
-* Newton, gmin and source stepping all fail on the closed regulator loop, and the
-* default 10 us pseudo-transient stops before the 400 pF output settles. The operating
-* point is therefore a 300 us pseudo-transient from the zero state, checked below. Its step is
-* 20 ns: at slow_cold the npn array stalled it with 50 and 100 ns steps (design notes).
-optran 0 0 0 20n 300u 0
+* Newton from the supply state. When Newton fails, ngspice falls back on a short
+* pseudo-transient that leaves the 400 pF output unsettled, so that fallback is turned off
+* and a failed Newton ends the run.
+optran 1 1 1 0 1u 0
 save v(bg_out) v(bg_drive) v(vbg) i(vinj) v(vreg) v(gate) v(ota_out) v(vbn) v(ref_ok)
 
-* a pseudo-transient that stopped early leaves vbg off its mark
+* a solution away from the running state leaves vbg off its mark
 op
 let vbg_op = op1.v(vbg)
 let settled = (vbg_op gt 1.0) & (vbg_op lt 1.15)
 
-* The pseudo-transient's end point must be a steady state: a transient started from it
-* may not move any state node by more than 0.1 mV in 20 us.
+* The operating point must be a steady state: a transient started from it may not move
+* any node of the supply by more than 0.1 mV in 20 us.
+save $supply_nodes bg_out
 tran 10n 20u
 let drift = 0
-foreach node vbg bg_drive bg_out vreg gate ota_out vbn ref_ok
+let checked = 0
+set drift_node = none
+foreach node $supply_nodes bg_out
   let d = vecmax(abs(v($node) - v($node)[0]))
+  let checked = checked + 1
   if d gt drift
     let drift = d
+    set drift_node = $node
   end
+end
+* an empty node list would pass for a steady state
+if checked lt 400
+  let drift = 1
 end
 let drift_mv = drift*1e3
 echo "op_drift_mv = $&drift_mv"
+echo "largest drift at $drift_node of $&checked nodes"
 set op_steady = 0
 if drift lt 1e-4
   set op_steady = 1

@@ -330,6 +330,61 @@ Pseudo-transient stalled at slow_cold
   moves the failure between corners, and the rows stay listed until the benches have an operating
   point that does not hang on one step size.
 
+Operating point of the small-signal benches from the supply state
+  The pseudo-transient from the zero state hung at tt in regulator_ac at 1 mA and in bandgap_ac
+  with 20 ns steps (7 and 13 minutes to the failure, signoff sim), while a plain transient of the
+  whole supply from a rail step settles by 20 us and takes about 10 s. Fix: the supply_state bench
+  (make supply_state) runs that rail step at 1 mA at slow_cold and tt, and benches/supply_state.inc
+  gives its last point as .nodeset lines on the supply's own nets, with a block picked by vcore.
+  The three benches now take Newton from those nodesets with ngspice's fallback pseudo-transient
+  turned off, so a failed Newton ends the run, and they check the drift of all 438 nets of the
+  supply in the 20 us transient that follows.
+
+  Newton is sensitive to the starting point. A typical block failed at slow_cold (ngspice fell back
+  on its own short pseudo-transient and the drift was 1.4 to 4 mV), and a block from fast_hot failed
+  at fast_hot, where the typical block converges, so fast_hot takes the typical block. Nodesets on
+  the nets inside the kit's devices did not help. In the noise bench the lone rppd and NMOS check
+  devices made Newton fail at slow_cold until they got their own nodesets.
+
+  The figures below are from one run of each bench and row condition (signoff sim, schematic). The
+  drift is the largest over all nets in 20 us.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench, condition
+       - tt
+       - slow_cold
+       - fast_hot
+     * - regulator_ac, 10 uA: margin, f_unity, drift
+       - 66.4 deg, 0.330 MHz, 8.7 uV
+       - 69.0 deg, 0.319 MHz, 6.3 uV
+       - 63.3 deg, 0.342 MHz, 1.3 uV
+     * - regulator_ac, 0.1 mA
+       - 72.8 deg, 1.069 MHz, 60 uV
+       - 75.1 deg, 1.018 MHz, 44 uV
+       - 69.9 deg, 1.128 MHz, 1.2 uV
+     * - regulator_ac, 1 mA
+       - 84.7 deg, 3.225 MHz, 2 nV
+       - 86.6 deg, 2.863 MHz, 5 nV
+       - 79.8 deg, 3.382 MHz, 1.2 uV
+     * - bandgap_ac
+       - 77.7 deg, 1.958 MHz, 2 nV
+       - 76.8 deg, 1.659 MHz, 4 nV
+       - 78.5 deg, 2.343 MHz, 1.2 uV
+     * - noise, 1 mA (100 Hz to 100 kHz)
+       - 182.6 uV
+       - 170.4 uV
+       - 195.8 uV
+
+  At slow_cold, where the old pseudo-transient held, it gave 87.0 degrees and 2.876 MHz at 1 mA,
+  75.07 degrees and 1.016 MHz at 0.1 mA and 174.3 uV of noise. At 1 mA both operating points agree
+  within 0.4 uV on all 1706 nodes, including the devices' inner nodes, so the 0.4 degree and 0.5%
+  differences there come from the analysis that follows the operating point and not from the point
+  itself. The noise reads 2.3% lower with Newton, and the check devices read the same. That cause is
+  not found yet. The 0.1 mA points drift by 44 and 60 uV in 20 us, the largest at ota_out, which is
+  inside the 0.1 mV check but well above the other conditions.
+
 Domain crossings
 ----------------
 
