@@ -30,5 +30,10 @@ vpresetgate presetgate 0 pwl(0 1 {hold} 1 {hold + 1n} 0)
 .model presetswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 * clock, 1.2 V with 0.5 ns edges through 50 ohm, locked to the carrier
-vclock clocksrc 0 pulse(0 1.2 {clock_delay} 0.5n 0.5n 49.5n 100n)
+* The clock is a trapezoid of time rather than a pulse source, because the breakpoint that a
+* pulse edge forces stopped the start from zero at the first edge after the bandgap's start-up
+* began (design notes).
+bclock clocksrc 0 v = time < {clock_delay} ? 0 : 1.2 * max(0, min(1,
++ min((time - {clock_delay} - 100n * floor((time - {clock_delay}) / 100n)) / 0.5n,
++ (50.5n - (time - {clock_delay} - 100n * floor((time - {clock_delay}) / 100n))) / 0.5n)))
 rclock clocksrc clk 50

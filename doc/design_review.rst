@@ -34,7 +34,7 @@ step that will bring the missing test.
      - high
      - Active rectification starts from the vrect domain once the bias is valid (1.1 to 1.2 V of rail). A pg
        fall resets the search without going passive. Bias, bandgap and LDO work from 1.6 V at slow_cold.
-       Every measured run uses a fixed carrier amplitude found by a short servo pre-run.
+       Every measured run uses a fixed carrier amplitude, found by the servo bench for its corner, rail and load.
      - startup bench at a fixed amplitude; system bench with a carrier dip that drops pg, after which pg
        returns and the code freezes again (project row recalibration). The dip is 4.5 us at 30%, since
        2 us can't drop pg at 1 mA (design notes). Slow_cold is run by sign-off and listed while it

@@ -112,6 +112,15 @@ Carrier dip too short to drop pg
   recovery bench sizes its dip as 4.7 nF x (vdd - 1.2 V) / 1.37 mA, about 4.5, 2.7 and 7.2 us at
   typical, slow_cold and fast_hot.
 
+Start-up stopped on a clock edge
+  The start from the zero state at 2.0 V and 10 uA stopped with "timestep too small" at exactly
+  3.875 us at tt and at slow_cold, with the step at 2.5e-22 s. A replay at slow_cold without the
+  servo (signoff sim, schematic, every node saved from 3.7 us) stopped at the same time, on the
+  pulse source's breakpoint at the start of a clock edge, with the rail at 0.87 V, vreg still at
+  0 V and the bandgap's start-up node crossing zero. Shifting the clock by 50 ps moved the stop by
+  exactly 50 ps, and a 0.1 ps minbreak left it where it was. Fix: the bench clock is a trapezoid
+  of time with the same 0.5 ns edges and no breakpoints, and the same replay then ran through.
+
 Negative vreg before the regulator starts
   A plain current sink of 1 mA on vreg pulled the unpowered rail to -0.85 V, clamped only by junctions,
   and with it pg and the logic's buffers. Fix: the bench load is a sink that fades below 0.6 V, as the
