@@ -89,7 +89,10 @@ step that will bring the missing test.
      - medium
      - The first system run at typical is timed, and the faults aim at short benches.
      - The first system run at typical took 6.7 s of wall time a carrier cycle with eight runs sharing
-       eight cores (README bench table, design notes). The faults are not built yet (next steps).
+       eight cores (README bench table, design notes). With the servo found outside CI, the CI run of
+       1ed36e0 took about 101 minutes, and it is listed against 90. Two faults are planted: a feedback
+       string segment that the reference bench catches, and a wrong-track drop in the bridge layout that
+       LVS catches. The model and logic faults come with the model and the logic's flow.
 
 Later findings
 --------------
@@ -145,7 +148,8 @@ whole-circuit figures are in the README's results, from the CI run named there.
        conducts through its channel when its ac node rises above the rail.
      - supervisor (passive_rail, uv_trip_margin): passive rail 1.859, 1.889 and 1.804 V, trip margin
        0.739, 0.624 and 0.868 V at tt, slow_cold and fast_hot (CI run of b7aad2d, schematic). startup:
-       the runs at tt and slow_cold stop at 3.875 us, so the start at slow_cold is not shown yet.
+       the chip goes active at slow_cold (en_hv at 7.23 us, 1.27 V of rail), but the rail reached only
+       1.50 V by 16 us and pg did not rise, so the row is listed (CI run of 1ed36e0, schematic).
    * - DR15
      - The trim range was not centred and code 0000 left the switch nearly passive.
      - high
@@ -185,7 +189,8 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - The passive rail raised to at least 1.55 V.
      - startup (startup at slow_cold) and supervisor (passive_rail). The passive rail is met (DR14), and
        the system bench at slow_cold reached pg at 11.5 us and froze a code (CI run of b7aad2d,
-       schematic). The start-up run at slow_cold stops at 3.875 us, so the row has no figure yet.
+       schematic). The start-up run at slow_cold reached its end in the CI run of 1ed36e0 without pg,
+       because the active start at 10 uA is too slow (see DR14), and the row is listed.
    * - DR21
      - At fast_hot the rail can pass 3.2 V at start-up before ref_ok enables the clamp.
      - high
@@ -222,5 +227,5 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - The whole-circuit runs with a 0.2 ns step cap (design notes). Without the cap the runs still
        stopped at al's clean edge (signoff sim, schematic), so the cap is kept. In the
        CI run of b7aad2d every system, recovery, release, droop and efficiency run reached its end. The
-       start-up runs at tt and slow_cold stopped at 3.875 us on an edge of the bench clock, and their
-       rows are listed.
+       start-up runs at tt and slow_cold stopped at 3.875 us on a breakpoint of the bench clock; with a
+       clock without breakpoints every run of the CI run of 1ed36e0 reached its end (design notes).

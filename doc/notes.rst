@@ -112,15 +112,6 @@ Carrier dip too short to drop pg
   recovery bench sizes its dip as 4.7 nF x (vdd - 1.2 V) / 1.37 mA, about 4.5, 2.7 and 7.2 us at
   typical, slow_cold and fast_hot.
 
-Start-up stopped on a clock edge
-  The start from the zero state at 2.0 V and 10 uA stopped with "timestep too small" at exactly
-  3.875 us at tt and at slow_cold, with the step at 2.5e-22 s. A replay at slow_cold without the
-  servo (signoff sim, schematic, every node saved from 3.7 us) stopped at the same time, on the
-  pulse source's breakpoint at the start of a clock edge, with the rail at 0.87 V, vreg still at
-  0 V and the bandgap's start-up node crossing zero. Shifting the clock by 50 ps moved the stop by
-  exactly 50 ps, and a 0.1 ps minbreak left it where it was. Fix: the bench clock is a trapezoid
-  of time with the same 0.5 ns edges and no breakpoints, and the same replay then ran through.
-
 Negative vreg before the regulator starts
   A plain current sink of 1 mA on vreg pulled the unpowered rail to -0.85 V, clamped only by junctions,
   and with it pg and the logic's buffers. Fix: the bench load is a sink that fades below 0.6 V, as the
@@ -564,12 +555,6 @@ Coupled bottom plates
   group's plate, with the switches spaced to stand over their groups. The b nets now carry 2.6, 3.9,
   5.9 and 9.4 fF of wiring, close to their weights.
 
-Floating input well of rect_comparator
-  The first comparator layout failed LVS with MP1B and its dummy on an NWell of their own, apart
-  from vrect. The island's tie stood past its last device, and the vrect track was drawn only as far
-  as the device terminals on it, so the tie's metal5 drop landed beside the track. Fix: the well and
-  substrate ties widen their nets' track spans like any other terminal.
-
 Fixed delay after extraction
   The extracted delay line keeps the ladder's range and steps but is about 4.6 ns slower at every
   code. The wiring adds 58 fF to ramp, against the 15 fF estimate it replaces, and 20 fF to rampf,
@@ -648,8 +633,13 @@ Start-up stopped on a clock edge
   without the step cap had reached their end (pg at 11.93 us at tt), so the stop comes with the two
   together. With the restored arm edge the CI run of b7aad2d stopped at the same 3.875 us at tt and
   slow_cold, although the analog states of the two corners differ there, so the bench clock's edge
-  (a breakpoint of the transient) is the suspect rather than the circuit. Not fixed yet, and the
-  start-up rows at tt and slow_cold have no figure.
+  (a breakpoint of the transient) is the suspect rather than the circuit. A replay at slow_cold
+  without the servo, every node saved from 3.7 us (signoff sim, schematic), stopped at the same time
+  with the step at 2.5e-22 s, the rail at 0.87 V, vreg at 0 V and the bandgap's start-up node crossing
+  zero. Shifting the clock by 50 ps moved the stop by exactly 50 ps, and a 1 ps minbreak left it where
+  it was. Fix: the bench clock is a trapezoid of time with the same 0.5 ns edges and no breakpoints.
+  The same replay then ran through, and in the CI run of 1ed36e0 every start-up run reached its end
+  (pg at 11.89 us at tt and 7.27 us at fast_hot, none within the 16 us at slow_cold).
 
 Efficiency at fast_hot after the passive-start changes
   The efficiency bench at fast_hot gave 75.5% at code 15 before the passive-start changes were merged
@@ -659,7 +649,31 @@ Efficiency at fast_hot after the passive-start changes
   puts the difference in the control supply, 890 uW against 608 uW before the merge, while each PMOS
   switch lost 127 against 116 uW. At tt and slow_cold the control supply took 658 and 469 uW (76.6%
   and 75.9%). The extra 110 uA or so that vctl draws at fast_hot is not traced yet, and the row is
-  listed.
+  listed. The CI run of 1ed36e0, with the servo outside CI and the clock without breakpoints, gave
+  69.0% at code 15 and 3.43 points more at code 14.
+
+Layout of rect_comparator
+-------------------------
+
+The comparator is drawn by layout/rect_comparator.tcl on the same row helpers, and signoff/rect_delay.toml
+checks it beside the delay line, since the trim bench loads each line with its comparator. The input
+device MP1 is split into two halves in two vrect wells, one on each side of the well that holds MP2
+between the two halves of MP3, and each well has a dummy at its outer end, so MP1 shares a centroid with
+MP2 and MP3. A substrate-tie ring surrounds the three input wells, with a tie column between each pair,
+because the drains in the ac well can pass the rail. The mirror MP4 to MP7 and the vbn units sit between
+dummies, and C1 and C2 stand below the NMOS row. Every port is labelled on metal4. The cell is 12619 um2
+with 696 fF of extracted wiring, and its largest coupling is 11.9 fF from ac to cg, about 8% of C1,
+where the cg stubs cross the ac track (signoff run of signoff/rect_delay.toml, extracted).
+
+.. image:: rect_comparator_layout.png
+   :width: 100%
+
+Floating input well of rect_comparator
+  The first comparator layout failed LVS with MP1B and its dummy on an NWell of their own, apart
+  from vrect. The island's tie stood past its last device, and the vrect track was drawn only as far
+  as the device terminals on it, so the tie's metal5 drop landed beside the track. Fix: the well and
+  substrate ties widen their nets' track spans like any other terminal.
+
 
 Layout of rect_bridge
 ---------------------

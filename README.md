@@ -15,31 +15,33 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below still run on the schematics with their estimated wire loads (see the design notes). Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit b7aad2d. The commits after it change only signoff/pending, README.md and doc/. The run took about 118 minutes, and both configurations ended SIGNOFF OPEN, with signoff/pending as it stood in that commit. The pending list was then set to the rows that run found open, and `signoff run signoff/rect_delay.toml` on the updated list ended SIGNOFF OPEN again. The whole-circuit configuration was not run again after the update. Every figure is a schematic figure, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
+The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0. The commits after it change only signoff/pending, README.md and doc/. The run took about 101 minutes. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. signoff/outrect.toml ended SIGNOFF FAIL only because the regulator and bandgap phase-margin rows, now met at every corner, still had pending rows, and a pending row under which nothing fails is itself a failure. Every other failed item of that run was listed. The pending list was then set to the rows that run found open, with those two rows removed. The configurations were not run again after the update. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Whole circuit works (function_ok) | 1 | 1 | 1 | 1 | met |
-| Quiescent current, load excluded, at the two meters | 360 uA | 388.9 uA | | | open |
-| Power-good after onset, 2.0 V, 10 uA | 15 us | stopped at 3.875 us | stopped at 3.875 us | 7.28 us | open |
+| Quiescent current, load excluded, at the two meters | 360 uA | 390.5 uA | | | open |
+| Power-good after onset, 2.0 V, 10 uA | 15 us | 11.89 us | no pg in 16 us | 7.27 us | open at slow_cold |
 | Passive rail before en_hv, 2.0 V, 10 uA (project) | 1.55 V | | | worst 1.804 V | met at every corner (1.804 to 1.889 V) |
 | Trip margin under the passive rail (project) | 50 mV | | worst 624 mV | | met at every corner |
-| Rectifier efficiency, 2.5 V, 1 mA | 70% | 76.6% | 75.9% | 68.9% | open at fast_hot |
-| Better neighbour's gain | 1 point | -0.24 | 1.17 | 3.2 | open |
-| Frozen code at start-up (project, 1 to 14) | | 6 | 0 | 15 | open at slow_cold and fast_hot |
-| Turn-off error of the frozen code (project) | 0.5 ns | -0.98 ns | 3.26 ns | 3.12 ns | open |
+| Rectifier efficiency, 2.5 V, 1 mA | 70% | 75.4% | 75.8% | 69.0% | open at fast_hot |
+| Better neighbour's gain | 1 point | 0.82 | 1.21 | 3.43 | open at slow_cold and fast_hot |
+| Frozen code at start-up (project, 1 to 14) | | 7 | 0 | 15 | open at slow_cold and fast_hot |
+| Turn-off error of the frozen code (project) | 0.5 ns | -0.26 ns | 3.36 ns | 3.72 ns | open at slow_cold and fast_hot |
 | Gate stress, onset to end (project) | 3.3 V | 2.81 V | 2.69 V | 3.64 V | open at fast_hot |
-| Droop, 0.1 to 1 mA step | 150 mV | worst 141.7 mV | | | met at every corner |
+| Droop, 0.1 to 1 mA step | 150 mV | 141.8 mV | 139.6 mV | 132.9 mV | met |
 | Recalibration after the dip (project) | 1 | 0 | 0 | 0 | open |
 | Rail after a 1 mA to 10 uA release (project) | 3.3 V | 3.31 V | 3.01 V | 3.59 V | open at tt and fast_hot |
 | vreg error, untrimmed, 12 conditions | 5% | | worst 1.10% | | met |
 | vreg error, 30 mismatch samples at -20 and 85 C | 5% | 5.12% | | | open |
-| Regulator and bandgap phase margin | 45 deg | operating point failed | met | met | open at tt |
+| Regulator phase margin, 10 uA to 1 mA | 45 deg | | | worst 63.3 deg | met |
+| Bandgap phase margin | 45 deg | | worst 76.8 deg | | met |
 | Rail clamp phase margin | 45 deg | | worst 72.6 deg | | met |
 | Clamp current at 3.2 V (project) | 1 uA | | | worst 0.77 uA | met |
 | Latch boundary (project) | 0.25 ns | | | worst +0.21 ns | met |
-| Trim range / largest step, schematic (project) | 6 ns / 0.5 ns | worst 6.32 / 0.48 ns | | | met |
-| Trim largest step, extracted delay line (project) | 0.5 ns | | 0.5045 ns | | open |
+| Trim range / largest step, schematic (project) | 6 ns / 0.5 ns | worst 6.32 ns | worst 0.482 ns | | met |
+| Trim range / largest step, extracted delay line and comparator (project) | 6 ns / 0.5 ns | worst 6.73 ns | 0.5065 ns | | step open at slow_cold |
+| Switch on-resistance, extracted bridge (project) | 25 ohm | 14.46 ohm | 18.42 ohm | 11.27 ohm | met |
 | Search through the stdcell interface (cosim) | code 11 | 11 | | | met |
 
 The signoff table of the same run (build/signoff/outrect/spec/table.md) holds every row with its worst case, including the mismatch samples.
@@ -97,24 +99,26 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each runs at a fixed carrier amplitude, the one that holds its rail and load by itself, which the servo bench (benches/servo.sp) finds from the running state and `make running` writes into benches/amplitude.inc for each sign-off corner, rail and load. Each run prints it as amp_v, and a test fails when a netlist or bench has changed since the amplitudes were written.
 
-Times are wall minutes of each run in the CI run of b7aad2d, with eight runs sharing eight cores. The seconds a carrier cycle count the servo pre-run, and only runs that reached their end. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 14 s of wall time, and the whole run took about 118 minutes against the 90 it is allowed. Runs without the cap were no faster in the system and release benches.
+Times are wall minutes of each run in the CI run of 1ed36e0, with eight runs sharing eight cores, and the carrier cycles of each run in brackets. The servo that finds each run's carrier amplitude runs outside CI (`make running`), so no run repeats it. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 16 s of wall time, and the whole run took about 101 minutes against the 90 it is allowed.
 
 | Bench | What it does | Rows | Minutes a run | Seconds a carrier cycle |
 |---|---|---|---|---|
-| system | carrier onset from the zero state at 1 mA, start-up, wait, search and freeze, 20 measured cycles | function_typical, function, quiescent, gate_stress, code_centred, toff_error | 50 to 55 | 12.1 to 13.5 (246 cycles) |
-| recovery | rail held from the running state, a dip sized for the corner, pg fall and rerun | recalibration, active_rerun, code_settled | 44 to 54 | about 10 (about 290) |
-| release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 37 to 42 | 10.8 to 12.3 (206) |
-| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 39 at fast_hot (tt and slow_cold stopped at 10 to 11) | 11.4 (206) |
-| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 23.5 | 10.4 (136) |
-| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced | efficiency, neighbours | 46 to 49 (calibration 31 to 33, forced 15 to 16) | 12.8 to 13.5 calibrated (146), 9.1 to 9.7 forced (100) |
-| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.1 to 0.2 |  |
-| regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA | regulator_phase_margin, regulator_phase_margin_100u | 0.3 |  |
-| bandgap_ac | bandgap amplifier loop gain | bandgap_phase_margin | 0.6 |  |
-| noise | .noise of vreg at 1 mA | noise_stretch | 0.4 |  |
-| bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.1 |  |
-| latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 2 |  |
-| trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1 |  |
-| bridge | rect_bridge alone, each PMOS switch driven on and carrying about 13 mA into the reservoir (signoff/rect_bridge.toml, extracted) | switch_on_resistance |  |  |
-| supervisor | rail ramp up and down, shifters from the zero state and set the wrong way | shifter_held_low | 0.2 |  |
-| cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 0.5 |  |
-| rect_core | rectifier core alone, efficiency at a fixed code (design bench, no row) | | 11 |  |
+| system | carrier onset from the zero state at 1 mA, start-up, wait, search and freeze, 20 measured cycles | function_typical, function, quiescent, gate_stress, code_centred, toff_error | 46 to 50 | 13.8 to 14.9 (200) |
+| recovery | rail held from the running state, a dip sized for the corner, pg fall and rerun | recalibration, active_rerun, code_settled | 39 to 48 | 10.2 to 10.7 (227 to 272) |
+| release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 32 to 34 | 11.9 to 12.7 (160) |
+| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 26 to 29 | 9.8 to 10.9 (160) |
+| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 18 to 18.5 | 11.9 to 12.3 (90) |
+| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced side by side | efficiency, neighbours | 42 to 44 (calibration 23.5 to 26, forced 18.3 to 18.5) | 14.1 to 15.6 calibrated, 11.0 to 11.1 forced (100 each) |
+| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.2 to 0.3 |  |
+| regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA, from the supply state | regulator_phase_margin, regulator_phase_margin_100u | 0.1 |  |
+| bandgap_ac | bandgap amplifier loop gain, from the supply state | bandgap_phase_margin | 0.1 |  |
+| noise | .noise of vreg at 1 mA, from the supply state | noise_stretch | 0.1 |  |
+| clamp_ac | rail clamp loop gain, and its current below 3.2 V | clamp_phase_margin, clamp_leak, clamp_voltage | 0.2 |  |
+| bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.2 |  |
+| latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 1.8 to 2.1 |  |
+| trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1.4 |  |
+| bridge | rect_bridge alone, each PMOS switch driven on and carrying about 13 mA into the reservoir (signoff/rect_bridge.toml, extracted) | switch_on_resistance | under 0.2 |  |
+| supervisor | rail ramp up and down, passive start, shifters from the zero state and set the wrong way | uv_trip_margin, passive_rail, shifter_held_low | 5.7 to 11.7 |  |
+| pg_dip | vreg dips of 50 ns and longer under a clocked load | pg_held_in_dip, pg_fall_after_dip, pg_held_clocked_load | 5.9 to 7.3 |  |
+| cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 0.6 to 0.7 |  |
+| rect_core | rectifier core alone, efficiency at a fixed code (design bench outside CI, no row) | | about 11, in an earlier run |  |
