@@ -26,9 +26,9 @@ iload vreg 0 {iload}
 .control
 set num_threads=1
 
-* Newton from the supply state. When Newton fails, ngspice falls back on a short
-* pseudo-transient that leaves the 400 pF output unsettled, so that fallback is turned off
-* and a failed Newton ends the run.
+* Newton from the supply state, with gmin and source stepping behind it. ngspice's last
+* fallback, a short pseudo-transient that leaves the 400 pF output unsettled, is turned off,
+* so a point that none of them finds ends the run.
 optran 1 1 1 0 1u 0
 save v(bg_out) v(bg_drive) v(vbg) i(vinj) v(vreg) v(gate) v(ota_out) v(vbn) v(ref_ok)
 

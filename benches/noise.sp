@@ -33,9 +33,9 @@ xmcheck mcheck mcheck 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 .control
 set num_threads=1
 
-* Newton from the supply state. When Newton fails, ngspice falls back on a short
-* pseudo-transient that leaves the 400 pF output unsettled, so that fallback is turned off
-* and a failed Newton ends the run.
+* Newton from the supply state, with gmin and source stepping behind it. ngspice's last
+* fallback, a short pseudo-transient that leaves the 400 pF output unsettled, is turned off,
+* so a point that none of them finds ends the run.
 optran 1 1 1 0 1u 0
 op
 let vreg_op = op1.v(vreg)

@@ -345,9 +345,9 @@ Operating point of the small-signal benches from the supply state
   whole supply from a rail step settles by 20 us and takes about 10 s. Fix: the supply_state bench
   (make supply_state) runs that rail step at 1 mA at slow_cold and tt, and benches/supply_state.inc
   gives its last point as .nodeset lines on the supply's own nets, with a block picked by vcore.
-  The three benches now take Newton from those nodesets with ngspice's fallback pseudo-transient
-  turned off, so a failed Newton ends the run, and they check the drift of all 438 nets of the
-  supply in the 20 us transient that follows.
+  The three benches now take Newton from those nodesets, with gmin and source stepping behind it and
+  ngspice's fallback pseudo-transient turned off, so a point that none of them finds ends the run,
+  and they check the drift of all 438 nets of the supply in the 20 us transient that follows.
 
   Newton is sensitive to the starting point. A typical block failed at slow_cold (ngspice fell back
   on its own short pseudo-transient and the drift was 1.4 to 4 mV), and a block from fast_hot failed
