@@ -641,6 +641,18 @@ Start-up stopped on a clock edge
   The same replay then ran through, and in the CI run of 1ed36e0 every start-up run reached its end
   (pg at 11.89 us at tt and 7.27 us at fast_hot, none within the 16 us at slow_cold).
 
+Start at slow_cold settles near 1.5 V
+  With the clock-edge stop gone, the start-up run at slow_cold reached its end without pg (CI run of
+  1ed36e0). The same run stretched to 24 us (signoff sim, schematic) shows why. en_hv rises at
+  7.25 us with 1.22 V of rail, and the rail then climbs to 1.37 V at 10 us and 1.50 V at 16 us and
+  stays there, while the control supply draws about 105 uA and the supply 50 to 180 uA. The carrier is
+  the one that holds 2.0 V at 10 uA on the calibrated chip, and the likely cause is code 0, which the
+  logic holds until pg, turning the switches off early enough that the rail settles near 1.5 V. A run
+  at another start code has not been made to show it. At that rail the
+  bandgap and the LDO take until about 20 us to bring vreg to 1.10 V, pg rises at 20.5 us, against 15,
+  and vreg stays at 1.15 V at 24 us for want of headroom. Not fixed yet. A start code nearer the
+  middle of the range, or a supply that regulates from a lower rail, are the two ways to try next.
+
 Efficiency at fast_hot after the passive-start changes
   The efficiency bench at fast_hot gave 75.5% at code 15 before the passive-start changes were merged
   and 64.8% at code 15 (71.8% at code 14) after them, in the CI run of 8c28b9f (schematic). The gate
