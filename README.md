@@ -15,7 +15,7 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below still run on the schematics with their estimated wire loads (see the design notes). Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0. The commits after it change only signoff/pending, README.md, doc/ and one comment in each small-signal deck. The run took about 101 minutes. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. signoff/outrect.toml ended SIGNOFF FAIL only because the regulator and bandgap phase-margin rows, now met at every corner, still had pending rows, and a pending row under which nothing fails is itself a failure. Every other failed item of that run was listed. The pending list was then set to the rows that run found open, with those two rows removed. The configurations were not run again after the update. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
+The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0. The commits after it change only signoff/pending, README.md, doc/ and the small-signal decks, whose steady-point check moved into one include (benches/steady_point.inc) and whose slow_cold runs gave the same figures after it (signoff sim, schematic). The run took about 101 minutes. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. signoff/outrect.toml ended SIGNOFF FAIL only because the regulator and bandgap phase-margin rows, now met at every corner, still had pending rows, and a pending row under which nothing fails is itself a failure. Every other failed item of that run was listed. The pending list was then set to the rows that run found open, with those two rows removed. The configurations were not run again after the update. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
