@@ -57,7 +57,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Drawn blocks are checked in their own analog configurations
-CONFIGS := signoff/outrect.toml signoff/rect_delay.toml signoff/rect_bridge.toml
+CONFIGS := signoff/outrect.toml signoff/rect_delay.toml signoff/rect_bridge.toml signoff/crossings.toml
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -68,7 +68,7 @@ clean:
 	rm -rf build
 
 # Block benches at the crossings of the specification's ranges, once, outside CI
-CROSSING_BENCHES := trim latch supervisor bias_start reference regulator_ac bandgap_ac clamp_ac pg_dip
+CROSSING_BENCHES := trim latch supervisor bias_start reference supply_start regulator_ac bandgap_ac clamp_ac pg_dip
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
 
 .PHONY: crossings mismatch300

@@ -8,14 +8,14 @@ resr res 0 0.1
 
 * bandgap, loop opened between the amplifier output and the gate of M0
 xbias vrect 0 vbn vbp vbnc vbpc bias_ok bias
-xbgamp bg_inp bg_inn bg_out vrect 0 vbn bandgap_amp
+xbgamp bg_inp bg_inn bg_out vrect 0 vbn bias_ok bandgap_amp
 xbgcore vrect 0 bg_drive bg_inp bg_inn vbg vref vpg ref_ok bandgap_core
 vinj bg_drive bg_out dc 0 ac 0
 iinj 0 bg_out dc 0 ac 0
 
 * regulator and power-good load the references as in the supply
 xota fb vref ota_out vrect 0 vbn vbp vbnc vbpc reg_ota
-xbuffer ota_out gate sense vrect 0 vbn reg_buffer
+xbuffer ota_out gate sense vrect 0 vbn bias_ok reg_buffer
 xpower gate sense vrect 0 vreg fb v0p4 v0p2 reg_power
 xpgcomp fb vpg ref_ok vrect 0 vbn pg_hv pg_comp
 iload vreg 0 {iload}

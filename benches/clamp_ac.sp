@@ -18,7 +18,7 @@ vdrive drive 0 dc {vset} ac 0 pwl(0 0 20u 3.0 60u 3.0 560u 3.5)
 rdrive drive chip 1m
 vmeter chip clamp_rail 0
 xbias chip 0 vbn vbp vbnc vbpc bias_ok bias
-xbgamp bg_inp bg_inn bg_drive chip 0 vbn bandgap_amp
+xbgamp bg_inp bg_inn bg_drive chip 0 vbn bias_ok bandgap_amp
 xbgcore chip 0 bg_drive bg_inp bg_inn vbg vref vpg ref_ok bandgap_core
 xclamp clamp_rail 0 vbn vbg ref_ok rail_clamp
 

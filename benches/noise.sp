@@ -8,10 +8,10 @@ resr res 0 0.1
 
 * supply leaves as in supply.spice
 xbias vrect 0 vbn vbp vbnc vbpc bias_ok bias
-xbgamp bg_inp bg_inn bg_drive vrect 0 vbn bandgap_amp
+xbgamp bg_inp bg_inn bg_drive vrect 0 vbn bias_ok bandgap_amp
 xbgcore vrect 0 bg_drive bg_inp bg_inn vbg vref vpg ref_ok bandgap_core
 xota fb vref ota_out vrect 0 vbn vbp vbnc vbpc reg_ota
-xbuffer ota_out gate sense vrect 0 vbn reg_buffer
+xbuffer ota_out gate sense vrect 0 vbn bias_ok reg_buffer
 xpower gate sense vrect 0 vreg fb v0p4 v0p2 reg_power
 xpgcomp fb vpg ref_ok vrect 0 vbn pg_hv pg_comp
 iload vreg 0 {iload}

@@ -17,15 +17,19 @@ iload load 0 pwl(0 0 12u 0 13u {iload})
 
 .control
 set num_threads=1
-save v(vrect) v(vreg) v(v0p4) v(v0p2) v(pg) v(xsupply.vbg) v(xsupply.ref_ok) v(xsupply.xbgcore.thr) v(xsupply.xbgcore.tok) i(vsrc) i(vmeter)
+save v(vrect) v(vreg) v(v0p4) v(v0p2) v(pg) v(bias_ok) v(xsupply.xbias.sg) v(xsupply.vbg) v(xsupply.ref_ok) v(xsupply.xbgcore.thr) v(xsupply.xbgcore.tok) i(vsrc) i(vmeter)
 tran 10n 30u
 
-* a failed meas keeps its old value, so each starts out of range
-let vreg_end = -1
-let v0p4_end = -1
-let v0p2_end = -1
-let vbg_end = -1
-let pg_end = -1
+* A failed meas keeps its old value, so each starts out of range. A dead supply lets the load
+* pull vreg below ground, so the levels start far below any that a run can reach.
+let vreg_end = -1e3
+let v0p4_end = -1e3
+let v0p2_end = -1e3
+let vbg_end = -1e3
+let pg_end = -1e3
+let rail_end = -1e3
+let release_end = -1e3
+let flag_end = -1e3
 let isrc_end = 1
 let il_end = 1
 let vreg_peak = -1
@@ -38,6 +42,9 @@ meas tran v0p4_end avg v(v0p4) from=28u to=30u
 meas tran v0p2_end avg v(v0p2) from=28u to=30u
 meas tran vbg_end avg v(xsupply.vbg) from=28u to=30u
 meas tran pg_end find v(pg) at=29.9u
+meas tran rail_end find v(vrect) at=29.9u
+meas tran release_end find v(bias_ok) at=29.9u
+meas tran flag_end find v(xsupply.xbias.sg) at=29.9u
 meas tran isrc_end avg i(vsrc) from=28u to=30u
 meas tran il_end avg i(vmeter) from=28u to=30u
 meas tran vreg_peak max v(vreg) from=0 to=12u
@@ -50,23 +57,32 @@ meas tran ok_end find okhalf at=29.9u
 meas tran thr_end avg v(xsupply.xbgcore.thr) from=28u to=30u
 meas tran tok_end avg v(xsupply.xbgcore.tok) from=28u to=30u
 
-if vreg_end gt 0
+if vreg_end gt -100
   let error = 100*abs(vreg_end - 1.2)/1.2
   echo "vreg_v = $&vreg_end"
   echo "vreg_error_pct = $&error"
 end
-if v0p4_end gt 0
+if v0p4_end gt -100
   echo "v0p4_v = $&v0p4_end"
 end
-if v0p2_end gt 0
+if v0p2_end gt -100
   echo "v0p2_v = $&v0p2_end"
 end
-if vbg_end gt 0
+if vbg_end gt -100
   echo "vbg_v = $&vbg_end"
 end
-if pg_end ge 0
-  let pg_high = pg_end gt 0.5*vreg_end
+if (pg_end gt -100) & (vreg_end gt -100)
+  let pg_high = (pg_end gt 0.5*vreg_end) & (vreg_end gt 0.6)
   echo "pg = $&pg_high"
+end
+
+* bias_ok is the gate of the start-up holds on the bandgap drive and the pass gate, which let go
+* once it is at the rail. sg, the bias cell's node behind it, shows how much margin is left.
+if (rail_end gt -100) & (release_end gt -100) & (flag_end gt -100)
+  let hold_gate = rail_end - release_end
+  let flag_margin = rail_end - flag_end
+  echo "hold_gate_below_rail_v = $&hold_gate"
+  echo "bias_flag_below_rail_v = $&flag_margin"
 end
 if isrc_end lt 0
   let iq = (-isrc_end - il_end)*1e6

@@ -8,13 +8,13 @@ resr res 0 0.1
 
 * references, bias and power-good as in the supply
 xbias vrect 0 vbn vbp vbnc vbpc bias_ok bias
-xbgamp bg_inp bg_inn bg_drive vrect 0 vbn bandgap_amp
+xbgamp bg_inp bg_inn bg_drive vrect 0 vbn bias_ok bandgap_amp
 xbgcore vrect 0 bg_drive bg_inp bg_inn vbg vref vpg ref_ok bandgap_core
 xpgcomp fb vpg ref_ok vrect 0 vbn pg_hv pg_comp
 
 * regulator, loop opened between fb and the OTA input
 xota fb_ota vref ota_out vrect 0 vbn vbp vbnc vbpc reg_ota
-xbuffer ota_out gate sense vrect 0 vbn reg_buffer
+xbuffer ota_out gate sense vrect 0 vbn bias_ok reg_buffer
 xpower gate sense vrect 0 vreg fb v0p4 v0p2 reg_power
 vinj fb_ota fb dc 0 ac 0
 iinj 0 fb dc 0 ac 0

@@ -98,7 +98,8 @@ Later findings
 --------------
 
 A second review of the plan, by reading, found DR10 to DR13, the review of the first whole-circuit cut
-found DR14 to DR19, and a review of the changed plan found DR20 to DR26. Each is covered by a bench and
+found DR14 to DR19, and a review of the changed plan found DR20 to DR26. The supply's start at the
+crossings of the ranges found the last row. Each is covered by a bench and
 a row where a run can show it. Block figures are from signoff sim on the schematic at the three corners;
 whole-circuit figures are in the README's results, from the CI run named there.
 
@@ -229,3 +230,8 @@ whole-circuit figures are in the README's results, from the CI run named there.
        CI run of b7aad2d every system, recovery, release, droop and efficiency run reached its end. The
        start-up runs at tt and slow_cold stopped at 3.875 us on a breakpoint of the bench clock; with a
        clock without breakpoints every run of the CI run of 1ed36e0 reached its end (design notes).
+   * - Supply start
+     - At 3.3 V and -20 C the start-up holds on the bandgap drive and pass gate stayed on, so vreg never rose.
+     - high
+     - Both holds take bias_ok as their gate.
+     - reference (pg_mismatch_high_cold), signoff/crossings.toml.

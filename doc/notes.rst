@@ -253,7 +253,25 @@ Reference-valid detector loaded the string
 
 vbg followed the rail during the ramp
   The bandgap amplifier's output sat at 0 V before vbn existed, so M0 was fully on, vbg rose to 2.3 V
-  and ref_ok asserted. Fix: the amplifier holds its output at vrect until vbn is up.
+  and ref_ok asserted. Fix: the amplifier holds its output at vrect until the bias is up.
+
+Start-up holds stayed on at the top of the rail, cold
+  The holds on the bandgap drive and on the pass gate were each let go by their own node, pulled down
+  by a 1.25 uA copy of vbn against a 0.5/40 PMOS from the rail with its gate at vss. That PMOS carries
+  1.15 uA at 3.3 V (tt) and 1.42 uA at ff, -20 C, so the two currents were nearly equal at the top of
+  the rail. At 3.3 V and -20 C one of 30 mismatch samples at tt (sample 6) left the bandgap held off,
+  with the node at 1.80 V, and several others sat near 1 V. With fast transistors and slow passives the
+  node sat at 1.89 V in both blocks, and vreg never came up (reference bench, signoff sim, schematic).
+  Fix: both holds take the bias cell's bias_ok as their gate, and their own release nodes are gone.
+  bias_ok comes from a copy of twice the cell's current against a 0.5/100 NMOS, whose node sits 36 mV
+  below the rail with fast transistors and slow passives at 3.3 V and -20 C. All 30 samples then
+  raised pg. Outside CI, benches/supply_start.sp (1 ohm source, pg into a stdcell input) ran 134
+  starts: 10 samples at 2.0 and 3.3 V, at -20, 27 and 85 C and at 10 uA and 1 mA, the three sign-off
+  corners, and fast transistors with slow passives with 0.1, 1 and 50 us ramps and a dip to 0.8 V.
+  133 reached their end with pg and ref_ok high, and only sample 7 left vreg more than 5% off (the
+  listed vreg_mismatch). One run (3.3 V, -20 C, 1 mA, sample 3) stopped on a pg_comp edge after the
+  supply was up, and is listed. The device count of both blocks fell, so every later mismatch draw moved
+  (see "Mismatch draws follow the netlist order").
 
 Bandgap temperature drift
   With R2/R1 = 10, vbg drifted by +0.6 mV/K. The npn13G2's VBE falls only about 1.3 mV/K at these

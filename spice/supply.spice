@@ -6,12 +6,12 @@
 xbias vrect vss vbn vbp vbnc vbpc bias_ok bias
 
 * bandgap and its references
-xbgamp bg_inp bg_inn bg_drive vrect vss vbn bandgap_amp
+xbgamp bg_inp bg_inn bg_drive vrect vss vbn bias_ok bandgap_amp
 xbgcore vrect vss bg_drive bg_inp bg_inn vbg vref vpg ref_ok bandgap_core
 
 * regulator loop
 xota fb vref ota_out vrect vss vbn vbp vbnc vbpc reg_ota
-xbuffer ota_out gate sense vrect vss vbn reg_buffer
+xbuffer ota_out gate sense vrect vss vbn bias_ok reg_buffer
 xpower gate sense vrect vss vreg fb v0p4 v0p2 reg_power
 
 * power-good

@@ -66,44 +66,20 @@ C {sg13g2_pr/rppd.sym} 640 320 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss
 C {lab_pin.sym} 640 290 0 0 {name=l39 lab=cz}
 C {lab_pin.sym} 640 350 0 1 {name=l40 lab=out}
 T {zero past crossover} 680 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 320 0 0 {name=M10 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 290 0 1 {name=l41 lab=y}
-C {lab_pin.sym} 940 320 0 0 {name=l42 lab=vbn}
-C {lab_pin.sym} 980 350 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 980 320 0 1 {name=l44 lab=vss}
-T {1.25 uA once biased} 1000 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 320 0 0 {name=M11 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 290 0 1 {name=l45 lab=vrect}
-C {lab_pin.sym} 1260 320 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 1300 350 0 1 {name=l47 lab=y}
-C {lab_pin.sym} 1300 320 0 1 {name=l48 lab=vrect}
-T {weak pull-up} 1320 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 320 0 0 {name=C4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 290 0 0 {name=l49 lab=vrect}
-C {lab_pin.sym} 1600 350 0 1 {name=l50 lab=y}
-T {y follows a fast rail} 1640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 320 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 290 0 1 {name=l51 lab=vrect}
-C {lab_pin.sym} 1900 320 0 0 {name=l52 lab=y}
-C {lab_pin.sym} 1940 350 0 1 {name=l53 lab=x}
-C {lab_pin.sym} 1940 320 0 1 {name=l54 lab=vrect}
-T {logic, gate at rail} 1960 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 320 0 0 {name=M13 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 290 0 1 {name=l55 lab=x}
-C {lab_pin.sym} 2220 320 0 0 {name=l56 lab=y}
-C {lab_pin.sym} 2260 350 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 2260 320 0 1 {name=l58 lab=vss}
-T {logic, gate at rail} 2280 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l59 lab=vrect}
-C {lab_pin.sym} -20 640 0 0 {name=l60 lab=x}
+C {lab_pin.sym} -20 640 0 0 {name=l60 lab=bias_ok}
 C {lab_pin.sym} 20 670 0 1 {name=l61 lab=out}
 C {lab_pin.sym} 20 640 0 1 {name=l62 lab=vrect}
-T {beats the start-up nudge} 40 550 0 0 0.2 0.2 {}
+T {holds out high until bias_ok, beats the start-up nudge} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 640 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 320 610 0 0 {name=l63 lab=out}
 C {lab_pin.sym} 320 670 0 1 {name=l64 lab=vss}
 T {wire load estimate} 360 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 320 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 960 290 0 0 {name=l41 lab=bias_ok}
+C {lab_pin.sym} 960 350 0 1 {name=l42 lab=vss}
+T {wire from the bias cell} 1000 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 640 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 640 610 0 0 {name=l65 lab=x1}
 C {lab_pin.sym} 640 670 0 1 {name=l66 lab=vss}
@@ -114,3 +90,4 @@ C {opin.sym} -400 40 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=vrect}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=vss}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -400 120 0 0 {name=p7 lab=bias_ok}

@@ -46,40 +46,16 @@ C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=sense}
 C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vss}
 T {adds sense current to pb} 1960 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=M8 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 -30 0 1 {name=l29 lab=y}
-C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=vbn}
-C {lab_pin.sym} 2260 30 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 2260 0 0 1 {name=l32 lab=vss}
-T {1.25 uA once biased} 2280 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=M9 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l33 lab=vrect}
-C {lab_pin.sym} -20 320 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 20 350 0 1 {name=l35 lab=y}
-C {lab_pin.sym} 20 320 0 1 {name=l36 lab=vrect}
-T {weak pull-up} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 320 0 0 {name=C1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 290 0 0 {name=l37 lab=vrect}
-C {lab_pin.sym} 320 350 0 1 {name=l38 lab=y}
-T {y follows a fast rail} 360 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 320 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 290 0 1 {name=l39 lab=vrect}
-C {lab_pin.sym} 620 320 0 0 {name=l40 lab=y}
-C {lab_pin.sym} 660 350 0 1 {name=l41 lab=x}
-C {lab_pin.sym} 660 320 0 1 {name=l42 lab=vrect}
-T {logic, gate at rail} 680 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 320 0 0 {name=M11 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 290 0 1 {name=l43 lab=x}
-C {lab_pin.sym} 940 320 0 0 {name=l44 lab=y}
-C {lab_pin.sym} 980 350 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 980 320 0 1 {name=l46 lab=vss}
-T {logic, gate at rail} 1000 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 320 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2240 0 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2240 -30 0 0 {name=l29 lab=bias_ok}
+C {lab_pin.sym} 2240 30 0 1 {name=l30 lab=vss}
+T {wire from the bias cell} 2280 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 320 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 290 0 1 {name=l47 lab=vrect}
-C {lab_pin.sym} 1260 320 0 0 {name=l48 lab=x}
+C {lab_pin.sym} 1260 320 0 0 {name=l48 lab=bias_ok}
 C {lab_pin.sym} 1300 350 0 1 {name=l49 lab=gate}
 C {lab_pin.sym} 1300 320 0 1 {name=l50 lab=vrect}
-T {overrides M1 when unbiased} 1320 230 0 0 0.2 0.2 {}
+T {overrides M1 until bias_ok} 1320 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=C2 model=cparasitic C=100f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1600 290 0 0 {name=l51 lab=gate}
 C {lab_pin.sym} 1600 350 0 1 {name=l52 lab=vss}
@@ -90,3 +66,4 @@ C {ipin.sym} -400 40 0 0 {name=p3 lab=sense}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=vrect}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=vss}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -400 120 0 0 {name=p7 lab=bias_ok}

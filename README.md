@@ -48,7 +48,7 @@ The signoff table of the same run (build/signoff/outrect/spec/table.md) holds ev
 
 ## How it works
 
-At carrier onset every node is at zero. The PMOS switches and the cross-coupled NMOS pair rectify passively and charge the reservoir. While en_hv is low each comparator's driver lets go of its switch gate, and a small replica holds the gate just under threshold, so the switch conducts through its channel as soon as its ac node rises above the rail and leaks only a few microamperes backwards. The pair's gate limiters act only above about 2 V of rail, so the pair gets the full swing of the opposite ac node at a low rail. Near 1.0 V of rail the bias cell's leaker starts the beta multiplier, and near 1.1 V the vrect-domain supervisor raises en_hv from its undervoltage detector and the bias-valid flag. The comparators then switch actively with code 0000, the earliest turn-off, because the shifters that carry the code from the 1.2 V domain are held low until vcore is present. The bandgap, the LDO and pg come up from the rail.
+At carrier onset every node is at zero. The PMOS switches and the cross-coupled NMOS pair rectify passively and charge the reservoir. While en_hv is low each comparator's driver lets go of its switch gate, and a small replica holds the gate just under threshold, so the switch conducts through its channel as soon as its ac node rises above the rail and leaks only a few microamperes backwards. The pair's gate limiters act only above about 2 V of rail, so the pair gets the full swing of the opposite ac node at a low rail. Near 1.0 V of rail the bias cell's leaker starts the beta multiplier, and near 1.1 V the vrect-domain supervisor raises en_hv from its undervoltage detector and the bias-valid flag. The comparators then switch actively with code 0000, the earliest turn-off, because the shifters that carry the code from the 1.2 V domain are held low until vcore is present. The bandgap, the LDO and pg come up from the rail. Until the bias cell raises bias_ok, the bandgap amplifier holds its drive and the regulator's buffer holds the pass gate at the rail, so neither vbg nor vreg follows the rising rail. bias_ok rises when a copy of twice the cell's current beats a long, weak pull-down, whose node then sits within about 40 mV of the rail even with fast transistors and slow passives at 3.3 V and -20 C, so the holds let go with a wide margin.
 
 pg releases the calibration logic. It first waits 24 carrier cycles, so the tank has rung up and the rail has moved most of the way to its settled value. The SAR then starts at 1000 and, for each bit, waits two carrier cycles and votes over nine cycles of the latch's early/late result (five or more early keep the bit). After bit 0 the code freezes and done rises, about 7.0 us after pg. A falling pg resets the search to 0000 with the rectifier still active, and the search runs again when pg returns.
 
@@ -75,9 +75,9 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make system` | builds the netlists and the logic's cosim library, then runs the whole circuit at typical (`signoff sim signoff/outrect.toml system --corner tt`) |
-| `make test` | runs the measurement tests (pytest) and then `signoff run` on signoff/outrect.toml, signoff/rect_delay.toml and signoff/rect_bridge.toml |
+| `make test` | runs the measurement tests (pytest) and then `signoff run` on signoff/outrect.toml, signoff/rect_delay.toml, signoff/rect_bridge.toml and signoff/crossings.toml |
 
-`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_bridge.tcl, rect_comparator.tcl and rect_delay.tcl through Magic, on the shared row helpers of layout/rows.tcl), their LVS netlists without the wire estimates into build/lvs, and the Verilator model of cal_logic into build/cosim. signoff/rect_delay.toml and signoff/rect_bridge.toml check the drawn blocks (DRC, LVS, extraction) and run their benches on the extracted netlists (`signoff extract signoff/rect_delay.toml rect_delay` writes one to build/extracted). The whole-circuit benches of signoff/outrect.toml still use the schematics, because the drawn delay line is about 4.6 ns slower at every code (design notes). `make running` writes the running state and the servo amplitudes of the whole-circuit benches, and must follow any change to a schematic or a bench fragment. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
+`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_bridge.tcl, rect_comparator.tcl and rect_delay.tcl through Magic, on the shared row helpers of layout/rows.tcl), their LVS netlists without the wire estimates into build/lvs, and the Verilator model of cal_logic into build/cosim. signoff/rect_delay.toml and signoff/rect_bridge.toml check the drawn blocks (DRC, LVS, extraction) and run their benches on the extracted netlists (`signoff extract signoff/rect_delay.toml rect_delay` writes one to build/extracted). The whole-circuit benches of signoff/outrect.toml still use the schematics, because the drawn delay line is about 4.6 ns slower at every code (design notes). `make running` writes the running state and the servo amplitudes of the whole-circuit benches, and must follow any change to a schematic or a bench fragment. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification from the benches' printed figures. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason, and that list is printed by CI. It also needs ngspice 45 with its XSPICE code models, xschem, Verilator, Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages of requirements.txt and calls `make test`.
 
@@ -91,7 +91,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 | benches | ngspice decks, the shared link, the running state and the servo amplitudes with their generators |
 | outrect | Python measurement code |
 | layout | Magic script of each drawn block, KLayout snapshot script |
-| signoff | outrect.toml, rect_delay.toml and rect_bridge.toml (drawn checks of the rectifier core), the copied limits, pending |
+| signoff | outrect.toml, rect_delay.toml and rect_bridge.toml (drawn checks of the rectifier core), crossings.toml (crossing cases of the ranges kept as rows), the copied limits, pending |
 | doc | design review table, design notes, layout snapshot |
 | tests | pytest, with its own waveforms in tests/cases |
 
@@ -109,7 +109,7 @@ Times are wall minutes of each run in the CI run of 1ed36e0, with eight runs sha
 | startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 26 to 29 | 9.8 to 10.9 (160) |
 | droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 18 to 18.5 | 11.9 to 12.3 (90) |
 | efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced side by side | efficiency, neighbours | 42 to 44 (calibration 23.5 to 26, forced 18.3 to 18.5) | 14.1 to 15.6 calibrated, 11.0 to 11.1 forced (100 each) |
-| reference | rail step, 30 us, the supply alone, 12 conditions and 60 mismatch samples | vreg_accuracy, vreg_mismatch, bandgap_startup | 0.2 to 0.3 |  |
+| reference | rail step, 30 us, the supply alone, 12 conditions and 90 mismatch samples (30 of them at 3.3 V and -20 C); also run by signoff/crossings.toml with fast transistors and slow passives at 3.3 V and -20 C | vreg_accuracy, vreg_mismatch, bandgap_startup, vreg_mismatch_high_cold, pg_mismatch_high_cold, supply_start_pg, supply_start_vreg | 0.2 to 0.3 |  |
 | regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA, from the supply state | regulator_phase_margin, regulator_phase_margin_100u | 0.1 |  |
 | bandgap_ac | bandgap amplifier loop gain, from the supply state | bandgap_phase_margin | 0.1 |  |
 | noise | .noise of vreg at 1 mA, from the supply state | noise_stretch | 0.1 |  |
