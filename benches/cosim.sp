@@ -36,6 +36,8 @@ cdone done 0 100f
 
 .control
 set num_threads=1
+* the XSPICE logic drops trtol to 1 for the whole circuit, so the standard 7 is put back
+set xtrtol=7
 save pg done code0 code1 code2 code3 shift0 shift1 shift2 shift3
 tran 1n 20u
 

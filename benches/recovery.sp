@@ -25,6 +25,8 @@ bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 
 .control
 set num_threads=1
+* the XSPICE logic drops trtol to 1 for the whole circuit, so the standard 7 is put back
+set xtrtol=7
 * the rail is held through the first search, released, and the dip follows
 alterparam preset = $&preset_value
 alterparam hold = 7.6u

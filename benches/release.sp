@@ -28,6 +28,8 @@ bload vreg 0 i = v(loadlevel) * min(1, max(v(vreg), 0) / 0.6)
 
 .control
 set num_threads=1
+* the XSPICE logic drops trtol to 1 for the whole circuit, so the standard 7 is put back
+set xtrtol=7
 alterparam preset = $&preset_value
 alterparam hold = 2u
 reset
