@@ -53,6 +53,16 @@ Run time of the whole circuit
   at the slow setting. The timelines were cut to fit: the system bench runs 28 us after its servo, the
   start-up bench 16 us, droop 15 us and the efficiency runs 11 us and 7 us.
 
+Logic dropped trtol to 1
+  Every whole-circuit deck ran with trtol at 1, because an XSPICE device (the cosim logic and its
+  bridges) makes ngspice lower it for the whole circuit and ``.options trtol`` is overridden. On this
+  machine the clean-clone CI run of ccdac26 had its system runs still going after 74 CPU minutes,
+  against 46 to 50 minutes in the CI run of 1ed36e0, and a reference run took about 28 s against 12 to
+  18 s, so the machine is about 1.7 times slower and the whole run would have passed two hours. Fix:
+  ``set xtrtol=7`` in every deck with the logic that CI runs (system, recovery, release, startup,
+  droop, efficiency and cosim). The servo and running-state decks keep trtol at 1 until ``make
+  running`` is run again, so the amplitudes were found at trtol 1 and are used at 7.
+
 Supervisor servo at the top rail
   The shifter row runs the supervisor bench at 3.3 V and 1 mA, where carrier amplitudes of 0.3 and
   0.4 V never reached the rail. Both slopes came out the same, the secant gave 96 V, and the passive

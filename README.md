@@ -15,7 +15,7 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below still run on the schematics with their estimated wire loads (see the design notes). Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0. The commits after it change only signoff/pending, README.md, doc/ and the small-signal decks, whose steady-point check moved into one include (benches/steady_point.inc) and whose slow_cold runs gave the same figures after it (signoff sim, schematic). The run took about 101 minutes. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. signoff/outrect.toml ended SIGNOFF FAIL only because the regulator and bandgap phase-margin rows, now met at every corner, still had pending rows, and a pending row under which nothing fails is itself a failure. Every other failed item of that run was listed. The pending list was then set to the rows that run found open, with those two rows removed. The configurations were not run again after the update. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
+The whole-circuit figures and the rows without a note come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0, which took about 101 minutes on that machine. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. Since then the start-up holds of the bandgap amplifier and of the regulator's buffer take bias_ok (design notes), and the decks with the logic set xtrtol=7. The rows marked (sim) come from signoff sim runs of the reference bench on the changed schematics. A clean-clone CI run of ccdac26, the hold change without xtrtol, was stopped after 80 minutes with its system runs unfinished, and its start-up at tt gave pg at 11.885 us, as before. The CI time of the current commit is given under Benches. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -33,7 +33,10 @@ The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME)
 | Recalibration after the dip (project) | 1 | 0 | 0 | 0 | open |
 | Rail after a 1 mA to 10 uA release (project) | 3.3 V | 3.31 V | 3.01 V | 3.59 V | open at tt and fast_hot |
 | vreg error, untrimmed, 12 conditions | 5% | | worst 1.10% | | met |
-| vreg error, 30 mismatch samples at -20 and 85 C | 5% | 5.12% | | | open |
+| vreg error, 30 mismatch samples at -20 and 85 C (sim) | 5% | 5.59% | | | open |
+| vreg error, 30 mismatch samples at 3.3 V and -20 C (project, sim) | 5% | 5.58% | | | open |
+| pg high, 30 mismatch samples at 3.3 V and -20 C (project, sim) | 1 | 30 of 30 | | | met |
+| Supply start, fast transistors and slow passives, 3.3 V, -20 C (project, sim) | pg, 5% | pg, 0.35% | | | met |
 | Regulator phase margin, 10 uA to 1 mA | 45 deg | | | worst 63.3 deg | met |
 | Bandgap phase margin | 45 deg | | worst 76.8 deg | | met |
 | Rail clamp phase margin | 45 deg | | worst 72.6 deg | | met |
@@ -99,7 +102,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each runs at a fixed carrier amplitude, the one that holds its rail and load by itself, which the servo bench (benches/servo.sp) finds from the running state and `make running` writes into benches/amplitude.inc for each sign-off corner, rail and load. Each run prints it as amp_v, and a test fails when a netlist or bench has changed since the amplitudes were written.
 
-Times are wall minutes of each run in the CI run of 1ed36e0, with eight runs sharing eight cores, and the carrier cycles of each run in brackets. The servo that finds each run's carrier amplitude runs outside CI (`make running`), so no run repeats it. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 16 s of wall time, and the whole run took about 101 minutes against the 90 it is allowed.
+Times are wall minutes of each run in the CI run of 1ed36e0, with eight runs sharing eight cores, and the carrier cycles of each run in brackets. The servo that finds each run's carrier amplitude runs outside CI (`make running`), so no run repeats it. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 16 s of wall time, and the whole run took about 101 minutes, against the 60 minutes that CI is held to. The machine of the current change is about 1.7 times slower a run (a reference run takes about 28 s against 12 to 18 s), and the decks with the logic now set xtrtol=7, which the tools notes measured at 25 to 38% less wall time on held-rail decks; the CI time of the current commit is listed under ci/time in signoff/pending.
 
 | Bench | What it does | Rows | Minutes a run | Seconds a carrier cycle |
 |---|---|---|---|---|
