@@ -15,20 +15,20 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below still run on the schematics with their estimated wire loads (see the design notes). Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-The whole-circuit figures and the rows without a note come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0, which took about 101 minutes on that machine. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. Since then the start-up holds of the bandgap amplifier and of the regulator's buffer take bias_ok (design notes), and the decks with the logic set xtrtol=7. The rows marked (sim) come from signoff sim runs of the reference bench on the changed schematics. A clean-clone CI run of ccdac26, the hold change without xtrtol, was stopped after 80 minutes with its system runs unfinished, and its start-up at tt gave pg at 11.885 us, as before. The CI time of the current commit is given under Benches. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
+The whole-circuit figures and the rows without a note come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0, which took about 101 minutes on that machine. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. Since then the start-up holds of the bandgap amplifier and of the regulator's buffer take bias_ok (design notes), and the decks with the logic set xtrtol=7. The rows marked (sim) come from signoff sim runs of the reference bench on the changed schematics, and the rows marked (e00939d) from the clean-clone CI run of that commit, read from its finished runs before the whole run had ended. A clean-clone CI run of ccdac26, the hold change without xtrtol, was stopped after 80 minutes with its system runs unfinished, and its start-up at tt gave pg at 11.885 us, as before. The CI time of the current commit is given under Benches. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Whole circuit works (function_ok) | 1 | 1 | 1 | 1 | met |
-| Quiescent current, load excluded, at the two meters | 360 uA | 390.5 uA | | | open |
-| Power-good after onset, 2.0 V, 10 uA | 15 us | 11.89 us | no pg in 16 us | 7.27 us | open at slow_cold |
+| Quiescent current, load excluded, at the two meters (e00939d) | 360 uA | 391.6 uA | | | open |
+| Power-good after onset, 2.0 V, 10 uA (e00939d, fast_hot from 1ed36e0) | 15 us | 11.90 us | no pg in 16 us | 7.27 us | open at slow_cold |
 | Passive rail before en_hv, 2.0 V, 10 uA (project) | 1.55 V | | | worst 1.804 V | met at every corner (1.804 to 1.889 V) |
 | Trip margin under the passive rail (project) | 50 mV | | worst 624 mV | | met at every corner |
-| Rectifier efficiency, 2.5 V, 1 mA | 70% | 75.4% | 75.8% | 69.0% | open at fast_hot |
-| Better neighbour's gain | 1 point | 0.82 | 1.21 | 3.43 | open at slow_cold and fast_hot |
-| Frozen code at start-up (project, 1 to 14) | | 7 | 0 | 15 | open at slow_cold and fast_hot |
-| Turn-off error of the frozen code (project) | 0.5 ns | -0.26 ns | 3.36 ns | 3.72 ns | open at slow_cold and fast_hot |
-| Gate stress, onset to end (project) | 3.3 V | 2.81 V | 2.69 V | 3.64 V | open at fast_hot |
+| Rectifier efficiency, 2.5 V, 1 mA (e00939d) | 70% | 75.9% | 76.3% | 71.1% | met |
+| Better neighbour's gain (e00939d) | 1 point | 0.36 | 1.000 | 0.66 | met |
+| Frozen code at start-up (project, 1 to 14, e00939d) | | 7 | 0 | 14 | open at slow_cold |
+| Turn-off error of the frozen code (project, e00939d) | 0.5 ns | -0.67 ns | -4.56 ns | 2.99 ns | open |
+| Gate stress, onset to end (project, e00939d) | 3.3 V | 2.81 V | 2.66 V | 3.65 V | open at fast_hot |
 | Droop, 0.1 to 1 mA step | 150 mV | 141.8 mV | 139.6 mV | 132.9 mV | met |
 | Recalibration after the dip (project) | 1 | 0 | 0 | 0 | open |
 | Rail after a 1 mA to 10 uA release (project) | 3.3 V | 3.31 V | 3.01 V | 3.59 V | open at tt and fast_hot |
