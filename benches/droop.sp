@@ -29,7 +29,7 @@ set xtrtol=7
 alterparam preset = $&preset_value
 alterparam hold = 2u
 reset
-tran 1n 9u 0 0.2n
+tran 1n 9u 0 $&step_cap
 
 meas tran vreg_before find v(vreg) at=3u
 meas tran vreg_low min v(vreg) from=3u to=6u

@@ -1,4 +1,4 @@
-"""Efficiency bench: calibrate on the held rail, measure, then force each neighbouring code."""
+"""Efficiency bench: calibrate on the held rail, measure, then force each neighbouring code, in one run."""
 
 import os
 import re
@@ -11,9 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from outrect import measure  # noqa: E402
 
-# one hold and one window for every run: the rail is held at its corner's value from the
-# running state, and the 20 cycles end with the run
+# One run holds the rail at its corner's value from the running state. The calibrated code's
+# window follows the search, and each neighbour's window follows 1 us of settling after the bench
+# switches the code pins to it (benches/efficiency.sp).
 WINDOW_START = 8.0e-6
+NEIGHBOUR_WINDOWS = {"low": (11.0e-6, "code_window_1"), "high": (14.0e-6, "code_window_2")}
 CYCLES = 20
 RESERVOIR = 4.7e-9
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.M)
@@ -61,34 +63,26 @@ def figure(log, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    deck = write_deck(folder, "calibrated", "efficiency_calibrated.sp")
+    deck = write_deck(folder, "run", "efficiency.sp")
     log = finish(start(deck), deck)
     amplitude = figure(log, "amp_v")
     code = int(figure(log, "code_final"))
     done_at = figure(log, "done_at")
     measure.check_done(done_at, WINDOW_START)
-    eta, losses = measure.efficiency_from_file(deck.parent / "waveform.txt", WINDOW_START,
-                                               CYCLES, RESERVOIR)
+    waveform = deck.parent / "waveform.txt"
+    eta, losses = measure.efficiency_from_file(waveform, WINDOW_START, CYCLES, RESERVOIR)
 
-    # both neighbours at once, one thread each
-    runs = {}
-    for other in (code - 1, code + 1):
-        if 0 <= other <= 15:
-            deck = write_deck(folder, f"code{other}", "efficiency_forced.sp",
-                              f".param amp={amplitude} code={other}")
-            runs[other] = (deck, start(deck))
     neighbours = {}
-    try:
-        for other, (deck, process) in runs.items():
-            finish(process, deck)
-            neighbours[other], _ = measure.efficiency_from_file(deck.parent / "waveform.txt",
-                                                                WINDOW_START, CYCLES, RESERVOIR)
-    finally:
-        # a failed neighbour must not leave the other run going after the bench has exited
-        for _, process in runs.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    for side, (start_at, pins) in NEIGHBOUR_WINDOWS.items():
+        other = int(figure(log, f"neighbour_{side}"))
+        expected = other if other >= 0 else code
+        if int(figure(log, pins)) != expected:
+            raise BenchError(f"the code pins carried {int(figure(log, pins))} in the {side} window, "
+                             f"not {expected}")
+        if other >= 0:
+            neighbours[other], _ = measure.efficiency_from_file(waveform, start_at, CYCLES, RESERVOIR)
+    if not neighbours:
+        raise BenchError("no neighbouring code was run")
 
     print(f"amp_v = {amplitude:.5f}")
     print(f"code_final = {code}")

@@ -35,7 +35,7 @@ alterparam dip_length = $&dip_cs
 reset
 let dip_end = 8u + dip_cs
 let t_stop = dip_end + 12u
-tran 1n $&t_stop 0 0.2n
+tran 1n $&t_stop 0 $&step_cap
 let dip_end = 8u + dip_cs
 let t_stop = dip_end + 12u
 

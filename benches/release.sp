@@ -33,7 +33,7 @@ set xtrtol=7
 alterparam preset = $&preset_value
 alterparam hold = 2u
 reset
-tran 1n 16u 0 0.2n
+tran 1n 16u 0 $&step_cap
 
 meas tran vrect_before avg v(vrect) from=2.8u to=3u
 meas tran vrect_max max v(vrect) from=3u to=16u

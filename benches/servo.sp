@@ -25,7 +25,9 @@ bload vreg 0 i = {iload} * min(1, max(v(vreg), 0) / 0.6)
 * in the preset source holds the rail by itself.
 .control
 set num_threads=1
-tran 1n 4.6u 0 0.2n
+* the XSPICE logic drops trtol to 1 for the whole circuit, so the standard 7 is put back
+set xtrtol=7
+tran 1n 4.6u 0 $&step_cap
 meas tran servo_low avg i(vpreset) from=2.2u to=3u
 meas tran servo_high avg i(vpreset) from=3.8u to=4.6u
 let amp_v = servo_first * (1 + 0.2 * servo_low / (servo_low - servo_high))

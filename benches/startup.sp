@@ -28,7 +28,7 @@ set xtrtol=7
 * the measured run starts from the zero state
 alterparam running = 0
 reset
-tran 1n 16u 0 0.2n uic
+tran 1n 16u 0 $&step_cap uic
 
 * power-good after carrier onset at t = 0
 meas tran pg_delay when v(pg)=0.6 rise=1

@@ -33,7 +33,7 @@ set xtrtol=7
 * the measured run starts from the zero state
 alterparam running = 0
 reset
-tran 1n 20u 0 0.2n uic
+tran 1n 20u 0 $&step_cap uic
 
 * start-up and first calibration
 let t_pg = -1

@@ -161,8 +161,9 @@ whole-circuit figures are in the README's results, from the CI run named there.
    * - DR16
      - The calibrated and forced efficiency runs measured different states.
      - high
-     - One held rail, one window, done two cycles ahead, stored energy averaged over whole cycles, and
-       a drift of more than 5 mV fails.
+     - One held rail in one run: the calibrated window with done two cycles ahead, then each
+       neighbour forced on the code pins with 1 us of settling before its window; stored energy
+       averaged over whole cycles, and a drift of more than 5 mV fails.
      - efficiency (efficiency, neighbours) and the measurement tests (tests/test_measure.py).
    * - DR17
      - On a 3.3 V rail the off-state bridge devices pass the 3.3 V gate rating.
@@ -225,8 +226,9 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - medium
      - al is a plain inverter on acl, and a weak PMOS restores acl to vctl while al is low, so al
        switches on an edge driven by its ac node and draws no static current.
-     - The whole-circuit runs with a 0.2 ns step cap (design notes). Without the cap the runs still
-       stopped at al's clean edge (signoff sim, schematic), so the cap is kept. In the
+     - The whole-circuit runs with a step cap, 0.2 ns until the CI time asked for 0.3 ns (design
+       notes). Without the cap the runs still stopped at al's clean edge, and later at the output
+       latch's snap (signoff sim, schematic), so the cap is kept. In the
        CI run of b7aad2d every system, recovery, release, droop and efficiency run reached its end. The
        start-up runs at tt and slow_cold stopped at 3.875 us on a breakpoint of the bench clock; with a
        clock without breakpoints every run of the CI run of 1ed36e0 reached its end (design notes).

@@ -63,6 +63,50 @@ Logic dropped trtol to 1
   droop, efficiency and cosim). The servo and running-state decks keep trtol at 1 until ``make
   running`` is run again, so the amplitudes were found at trtol 1 and are used at 7.
 
+CI over two hours on the slower machine
+  The CI run of 782f101 did not finish within 120 minutes. Its runs add up to about 1090 CPU
+  minutes, 917 of them in the whole-circuit runs, and each of those takes 15 to 17 s a carrier cycle
+  here: about 500 points a cycle on the 0.2 ns step cap, 3.5 Newton iterations a point and 8 ms of
+  device loading an iteration, 60% of it in the PSP models (perf on a 1 us held-rail replay of the
+  droop deck at typical, schematic). Three changes, each measured on that replay:
+
+  - Step cap 0.3 ns, and 0.2 ns at fast_hot. The 1 ns step (no cap) stopped at 1.045 us at typical,
+    and 0.5 ns at 4.05 us in the fast_hot efficiency run and 5.996 us in the fast_hot system run,
+    each naming the bandgap's npn. A replay of the typical stop with every node saved showed one
+    comparator's output latch (on and on_n) snapping within one 1 ns step as its input stage fell,
+    and the retries went down to a step of 1e-21 s. In the stored ngspice source that was read
+    (dctran.c and niiter.c of imr/ngspice, not the installed version), a failed step is retried from
+    the failed iterate rather than the last accepted point. The fast_hot stops were not replayed.
+    xtrtol 3 and
+    4 without a cap stopped at fast_hot too (system, 4.29 and 4.49 us); trtol 1 passed but took 670
+    points a cycle. 0.3 ns passed both of those fast_hot stops (efficiency to 4.2 us, system to
+    6.1 us) but stopped the fast_hot release run at 3.998 us, at the end of the load's fall, so
+    fast_hot keeps 0.2 ns. At typical and slow_cold 0.5 ns ran through the droop runs and the
+    slow_cold system run without a stop, and 0.3 ns cuts the iterations a cycle by 20% against
+    0.2 ns. The decks tell fast_hot by its 1.2 V domain (vcore 1.26 V, the only one above 1.2 V).
+    With 0.5 ns the slow_cold system run read the turn-off 3.53 ns late at code 0, against 4.56 ns
+    early with 0.2 ns, so that figure is not settled by the step at code 0.
+  - KLU in place of SPARSE: the factor and solve times per iteration fell from 2.2 to 1.1 ms, on the
+    same time points. KLU had stopped on the running state's .ic ("out of memory"); benches/
+    make_running.py now leaves out the nodes that only r3_cmc resistors touch (their thermal nodes
+    and the taps of the resistor strings, 236 of 690), and the operating point solves them.
+  - One efficiency run: the calibrated window, then each neighbour forced through a stdcell mux on
+    the code pins, with 1 us of settling before its window, all on one held rail (16 us against
+    three runs of 10 us). ngspice pauses the run at 10 and 13 us (stop and resume), and the control
+    script sets the bench's code levels, which reach the mux through 1 kohm, 1 pF and a buffer. The
+    forced runs had been in steady state after about 1 us: their per-cycle input and output powers
+    were flat from 1 us on at typical, within the cycle-to-cycle spread of about 1 point at slow_cold.
+
+  The servo amplitudes were found again with the new solver (make amplitude), from the same running
+  state.
+
+Loads on pg and done wired backwards
+  benches/chip.inc gave the stdcell loads on pg and done as ``xpgload pg pgbuf vreg 0 sg13g2_buf_1``,
+  while the kit's pin order is X A VDD VSS, so in every whole-circuit bench the output of a buffer
+  whose input floated drove pg and done against their own drivers. Fix: pg and done go to the A pins.
+  The running state had been taken with the swap, so benches/make_running.py leaves the two loads'
+  nodes to the operating point, and the servo amplitudes were found again.
+
 Supervisor servo at the top rail
   The shifter row runs the supervisor bench at 3.3 V and 1 mA, where carrier amplitudes of 0.3 and
   0.4 V never reached the rail. Both slopes came out the same, the secant gave 96 V, and the passive
@@ -110,10 +154,11 @@ Efficiency runs in different states
   that done had risen, the forced runs measured 5 to 7 us after a rail step while pg can take 6.4 us,
   and the stored energy came from two point samples of a rail with 12 mV of ripple (design review,
   DR16). A 5 mV difference is about 0.8 points and a 20 mV drift 3 points, the size of the gap. Fix:
-  every run holds the rail at 2.5 V through one window of 20 cycles from 8.0 us, the rail's holding
-  current counts as output, done must rise two cycles before the window, the stored energy is the mean
-  over the first and the last cycle, and a rail that drifts more than 5 mV over the window fails. The
-  measurement tests hold a known answer for each of these.
+  every run holds the rail at 2.5 V through its windows of 20 cycles, the rail's holding current
+  counts as output, done must rise two cycles before the calibrated window, the stored energy is the
+  mean over the first and the last cycle, and a rail that drifts more than 5 mV over a window fails.
+  The measurement tests hold a known answer for each of these. The three windows are now parts of one
+  run (entry on the CI time above).
 
 Carrier dip too short to drop pg
   The plan's bench dip of 2 us at 30% amplitude can't drop pg with the 1 mA load. At 30% the

@@ -100,7 +100,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 ## Benches
 
-Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs three decks and measures their waveforms with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each runs at a fixed carrier amplitude, the one that holds its rail and load by itself, which the servo bench (benches/servo.sp) finds from the running state and `make running` writes into benches/amplitude.inc for each sign-off corner, rail and load. Each run prints it as amp_v, and a test fails when a netlist or bench has changed since the amplitudes were written.
+Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs one deck (benches/efficiency.sp) and measures its three windows with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each runs at a fixed carrier amplitude, the one that holds its rail and load by itself, which the servo bench (benches/servo.sp) finds from the running state and `make running` writes into benches/amplitude.inc for each sign-off corner, rail and load. Each run prints it as amp_v, and a test fails when a netlist or bench has changed since the amplitudes were written.
 
 Times are wall minutes of each run in the CI run of 1ed36e0, with eight runs sharing eight cores, and the carrier cycles of each run in brackets. The servo that finds each run's carrier amplitude runs outside CI (`make running`), so no run repeats it. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 16 s of wall time, and the whole run took about 101 minutes, against the 60 minutes that CI is held to. The machine of the current change is about 1.7 times slower a run (a reference run takes about 28 s against 12 to 18 s), and the decks with the logic now set xtrtol=7, which the tools notes measured at 25 to 38% less wall time on held-rail decks; the CI time of the current commit is listed under ci/time in signoff/pending.
 
@@ -111,7 +111,7 @@ Times are wall minutes of each run in the CI run of 1ed36e0, with eight runs sha
 | release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 32 to 34 | 11.9 to 12.7 (160) |
 | startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 26 to 29 | 9.8 to 10.9 (160) |
 | droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 18 to 18.5 | 11.9 to 12.3 (90) |
-| efficiency | rail held through calibration, 20 measured cycles, then codes c-1 and c+1 forced side by side | efficiency, neighbours | 42 to 44 (calibration 23.5 to 26, forced 18.3 to 18.5) | 14.1 to 15.6 calibrated, 11.0 to 11.1 forced (100 each) |
+| efficiency | rail held through calibration and 20 measured cycles, then codes c-1 and c+1 forced in turn on the code pins, 1 us of settling and 20 measured cycles each | efficiency, neighbours | TBD | TBD (160) |
 | reference | rail step, 30 us, the supply alone, 12 conditions and 90 mismatch samples (30 of them at 3.3 V and -20 C); also run by signoff/crossings.toml with fast transistors and slow passives at 3.3 V and -20 C | vreg_accuracy, vreg_mismatch, bandgap_startup, vreg_mismatch_high_cold, pg_mismatch_high_cold, supply_start_pg, supply_start_vreg | 0.2 to 0.3 |  |
 | regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA, from the supply state | regulator_phase_margin, regulator_phase_margin_100u | 0.1 |  |
 | bandgap_ac | bandgap amplifier loop gain, from the supply state | bandgap_phase_margin | 0.1 |  |
