@@ -100,6 +100,17 @@ CI over two hours on the slower machine
   The servo amplitudes were found again with the new solver (make amplitude), from the same running
   state.
 
+  Outcome (clean-clone CI run of 0666cce, schematic): about 105 minutes, but four whole-circuit runs
+  stopped with "timestep too small": the fast_hot system run at 13.61 us and the fast_hot recovery
+  run at 6.91 us, both on the 0.2 ns cap that had never stopped there with SPARSE, and at typical the
+  droop run at 3.37 us and the release run at 0.30 us on the 0.3 ns cap. Replays of the release stop
+  to 0.6 us: KLU at 0.3 ns stopped at the same 0.296 us, while SPARSE at 0.3 ns, KLU at 0.2 ns and
+  SPARSE at 0.2 ns ran through. So KLU, with the larger cap, is the likely cause, though the new
+  amplitudes and the rewired pg load also changed every trajectory. Not yet fixed: the next step is
+  SPARSE again with the 0.3 ns cap at tt and slow_cold, and make amplitude, with every whole-circuit
+  run proven to its end at every corner. The fast_hot efficiency run also gave no value: done rose at
+  7.876 us, 0.8 us later than at the other corners, so less than two cycles before the window.
+
 Loads on pg and done wired backwards
   benches/chip.inc gave the stdcell loads on pg and done as ``xpgload pg pgbuf vreg 0 sg13g2_buf_1``,
   while the kit's pin order is X A VDD VSS, so in every whole-circuit bench the output of a buffer

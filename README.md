@@ -15,31 +15,31 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below still run on the schematics with their estimated wire loads (see the design notes). Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-The whole-circuit figures and the rows without a note come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1ed36e0, which took about 101 minutes on that machine. signoff/rect_delay.toml ended SIGNOFF OPEN and signoff/rect_bridge.toml SIGNOFF PASS. Since then the start-up holds of the bandgap amplifier and of the regulator's buffer take bias_ok (design notes), and the decks with the logic set xtrtol=7. The rows marked (sim) come from signoff sim runs of the reference bench on the changed schematics, and the rows marked (e00939d) from the clean-clone CI run of that commit, read from its finished runs before the whole run had ended. A clean-clone CI run of ccdac26, the hold change without xtrtol, was stopped after 80 minutes with its system runs unfinished, and its start-up at tt gave pg at 11.885 us, as before. The CI time of the current commit is given under Benches. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
+The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 0666cce, which took about 105 minutes on the machine of the current change; signoff/outrect.toml ended SIGNOFF FAIL on items that signoff/pending now lists, signoff/rect_delay.toml SIGNOFF OPEN, signoff/rect_bridge.toml and signoff/crossings.toml SIGNOFF PASS. In that run four whole-circuit runs stopped with "timestep too small" (fast_hot system and recovery, typical droop and release), most likely because of the KLU solver with the larger step cap (design notes), so their rows have no value there and are listed. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Whole circuit works (function_ok) | 1 | 1 | 1 | 1 | met |
-| Quiescent current, load excluded, at the two meters (e00939d) | 360 uA | 391.6 uA | | | open |
-| Power-good after onset, 2.0 V, 10 uA (e00939d, fast_hot from 1ed36e0) | 15 us | 11.90 us | no pg in 16 us | 7.27 us | open at slow_cold |
+| Whole circuit works (function_ok) | 1 | 1 | 1 | stopped at 13.6 us | open at fast_hot |
+| Quiescent current, load excluded, at the two meters | 360 uA | 361.3 uA | | | open |
+| Power-good after onset, 2.0 V, 10 uA | 15 us | 12.55 us | no pg in 16 us | 9.00 us | open at slow_cold |
 | Passive rail before en_hv, 2.0 V, 10 uA (project) | 1.55 V | | | worst 1.804 V | met at every corner (1.804 to 1.889 V) |
 | Trip margin under the passive rail (project) | 50 mV | | worst 624 mV | | met at every corner |
-| Rectifier efficiency, 2.5 V, 1 mA (e00939d) | 70% | 75.9% | 76.3% | 71.1% | met |
-| Better neighbour's gain (e00939d) | 1 point | 0.36 | 1.000 | 0.66 | met |
-| Frozen code at start-up (project, 1 to 14, e00939d) | | 7 | 0 | 14 | open at slow_cold |
-| Turn-off error of the frozen code (project, e00939d) | 0.5 ns | -0.67 ns | -4.56 ns | 2.99 ns | open |
-| Gate stress, onset to end (project, e00939d) | 3.3 V | 2.81 V | 2.66 V | 3.65 V | open at fast_hot |
-| Droop, 0.1 to 1 mA step | 150 mV | 141.8 mV | 139.6 mV | 132.9 mV | met |
-| Recalibration after the dip (project) | 1 | 0 | 0 | 0 | open |
-| Rail after a 1 mA to 10 uA release (project) | 3.3 V | 3.31 V | 3.01 V | 3.59 V | open at tt and fast_hot |
+| Rectifier efficiency, 2.5 V, 1 mA | 70% | 76.06% | 77.49% | no value (done late) | open at fast_hot |
+| Better neighbour's gain | 1 point | -0.11 | 0.13 | no value | open at fast_hot |
+| Frozen code at start-up (project, 1 to 14) | | 8 | 0 | stopped | open |
+| Turn-off error of the frozen code (project) | 0.5 ns | -6.76 ns | +4.04 ns | stopped | open |
+| Gate stress, onset to end (project) | 3.3 V | 2.79 V | 2.65 V | stopped | open at fast_hot |
+| Droop, 0.1 to 1 mA step | 150 mV | stopped at 3.37 us | 153.5 mV | 142.8 mV | open at tt and slow_cold |
+| Recalibration after the dip (project) | 1 | 0 | 0 | stopped | open |
+| Rail after a 1 mA to 10 uA release (project) | 3.3 V | stopped at 0.30 us | 3.03 V | 3.61 V | open at tt and fast_hot |
 | vreg error, untrimmed, 12 conditions | 5% | | worst 1.10% | | met |
-| vreg error, 30 mismatch samples at -20 and 85 C (sim) | 5% | 5.59% | | | open |
-| vreg error, 30 mismatch samples at 3.3 V and -20 C (project, sim) | 5% | 5.58% | | | open |
-| pg high, 30 mismatch samples at 3.3 V and -20 C (project, sim) | 1 | 30 of 30 | | | met |
-| Supply start, fast transistors and slow passives, 3.3 V, -20 C (project, sim) | pg, 5% | pg, 0.35% | | | met |
+| vreg error, 30 mismatch samples at -20 and 85 C | 5% | 5.59% | | | open |
+| vreg error, 30 mismatch samples at 3.3 V and -20 C (project) | 5% | 5.58% | | | open |
+| pg high, 30 mismatch samples at 3.3 V and -20 C (project) | 1 | 30 of 30 | | | met |
+| Supply start, fast transistors and slow passives, 3.3 V, -20 C (project, signoff/crossings.toml) | pg, 5% | pg | | | met |
 | Regulator phase margin, 10 uA to 1 mA | 45 deg | | | worst 63.3 deg | met |
 | Bandgap phase margin | 45 deg | | worst 76.8 deg | | met |
-| Rail clamp phase margin | 45 deg | | worst 72.6 deg | | met |
+| Rail clamp phase margin | 45 deg | 76.5 deg | no value | 74.7 deg | open at slow_cold |
 | Clamp current at 3.2 V (project) | 1 uA | | | worst 0.77 uA | met |
 | Latch boundary (project) | 0.25 ns | | | worst +0.21 ns | met |
 | Trim range / largest step, schematic (project) | 6 ns / 0.5 ns | worst 6.32 ns | worst 0.482 ns | | met |
@@ -102,26 +102,26 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 Every bench is a plain ngspice deck run through signoff, except efficiency, which is a command (benches/efficiency.py) that runs one deck (benches/efficiency.sp) and measures its three windows with outrect/measure.py. The whole-circuit benches (system, startup, droop, efficiency) drive the chip through the bench link of benches/link.inc: a 10 MHz carrier behind 5 ohm, a 1 uH coil with 3.14 ohm (Q of 20), a 250 pF tuning capacitor across ac1 and ac2, a 4.7 nF reservoir with 0.1 ohm of ESR, and a 10 MHz clock through 50 ohm with 0.5 ns edges. Each runs at a fixed carrier amplitude, the one that holds its rail and load by itself, which the servo bench (benches/servo.sp) finds from the running state and `make running` writes into benches/amplitude.inc for each sign-off corner, rail and load. Each run prints it as amp_v, and a test fails when a netlist or bench has changed since the amplitudes were written.
 
-Times are wall minutes of each run in the CI run of 1ed36e0, with eight runs sharing eight cores, and the carrier cycles of each run in brackets. The servo that finds each run's carrier amplitude runs outside CI (`make running`), so no run repeats it. Every whole-circuit transient caps its step at 0.2 ns (design notes), so a cycle takes 10 to 16 s of wall time, and the whole run took about 101 minutes, against the 60 minutes that CI is held to. The machine of the current change is about 1.7 times slower a run (a reference run takes about 28 s against 12 to 18 s), and the decks with the logic now set xtrtol=7, which the tools notes measured at 25 to 38% less wall time on held-rail decks; the CI time of the current commit is listed under ci/time in signoff/pending.
+Times are wall minutes of each run in the CI run of 0666cce on the machine of the current change, with eight runs sharing eight cores, and the carrier cycles of each run in brackets; a run that stopped is left out. The servo that finds each run's carrier amplitude runs outside CI (`make running`), so no run repeats it. Every whole-circuit transient uses KLU and caps its step at 0.3 ns, 0.2 ns at fast_hot (benches/solver.inc, design notes), so a cycle takes 9 to 16 s of wall time, and the whole run took about 105 minutes, against the 60 minutes that CI is held to (listed under ci/time in signoff/pending).
 
 | Bench | What it does | Rows | Minutes a run | Seconds a carrier cycle |
 |---|---|---|---|---|
-| system | carrier onset from the zero state at 1 mA, start-up, wait, search and freeze, 20 measured cycles | function_typical, function, quiescent, gate_stress, code_centred, toff_error | 46 to 50 | 13.8 to 14.9 (200) |
-| recovery | rail held from the running state, a dip sized for the corner, pg fall and rerun | recalibration, active_rerun, code_settled | 39 to 48 | 10.2 to 10.7 (227 to 272) |
-| release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 32 to 34 | 11.9 to 12.7 (160) |
-| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 26 to 29 | 9.8 to 10.9 (160) |
-| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 18 to 18.5 | 11.9 to 12.3 (90) |
-| efficiency | rail held through calibration and 20 measured cycles, then codes c-1 and c+1 forced in turn on the code pins, 1 us of settling and 20 measured cycles each | efficiency, neighbours | TBD | TBD (160) |
-| reference | rail step, 30 us, the supply alone, 12 conditions and 90 mismatch samples (30 of them at 3.3 V and -20 C); also run by signoff/crossings.toml with fast transistors and slow passives at 3.3 V and -20 C | vreg_accuracy, vreg_mismatch, bandgap_startup, vreg_mismatch_high_cold, pg_mismatch_high_cold, supply_start_pg, supply_start_vreg | 0.2 to 0.3 |  |
-| regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA, from the supply state | regulator_phase_margin, regulator_phase_margin_100u | 0.1 |  |
-| bandgap_ac | bandgap amplifier loop gain, from the supply state | bandgap_phase_margin | 0.1 |  |
-| noise | .noise of vreg at 1 mA, from the supply state | noise_stretch | 0.1 |  |
-| clamp_ac | rail clamp loop gain, and its current below 3.2 V | clamp_phase_margin, clamp_leak, clamp_voltage | 0.2 |  |
-| bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.2 |  |
-| latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 1.8 to 2.1 |  |
-| trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 1.4 |  |
+| system | carrier onset from the zero state at 1 mA, start-up, wait, search and freeze, 20 measured cycles | function_typical, function, quiescent, gate_stress, code_centred, toff_error | 35 to 37 | 10.6 to 11.2 (200) |
+| recovery | rail held from the running state, a dip sized for the corner, pg fall and rerun | recalibration, active_rerun, code_settled | 38 to 42 | 10.2 to 10.4 (227 to 272) |
+| release | running state, load 1 mA to 10 uA with 1 us edges | release_rail, gate_stress_release | 32 to 41 | 11.9 to 15.3 (160) |
+| startup | carrier onset from the zero state at 2.0 V and 10 uA, 16 us | startup, vreg_start_max, code_held_at_start | 23 to 31 | 8.8 to 11.6 (160) |
+| droop | rail held through calibration, then 0.1 to 1 mA and back with 1 us edges | droop, pg_held_in_droop | 17 to 21 | 11.5 to 13.8 (90) |
+| efficiency | rail held through calibration and 20 measured cycles, then codes c-1 and c+1 forced in turn on the code pins, 1 us of settling and 20 measured cycles each | efficiency, neighbours | 37 to 42 | 13.9 to 15.9 (160) |
+| reference | rail step, 30 us, the supply alone, 12 conditions and 90 mismatch samples (30 of them at 3.3 V and -20 C); also run by signoff/crossings.toml with fast transistors and slow passives at 3.3 V and -20 C | vreg_accuracy, vreg_mismatch, bandgap_startup, vreg_mismatch_high_cold, pg_mismatch_high_cold, supply_start_pg, supply_start_vreg | 0.2 to 0.5 |  |
+| regulator_ac | loop gain by injection at 10 uA, 0.1 mA and 1 mA, from the supply state | regulator_phase_margin, regulator_phase_margin_100u | 0.2 |  |
+| bandgap_ac | bandgap amplifier loop gain, from the supply state | bandgap_phase_margin | 0.2 |  |
+| noise | .noise of vreg at 1 mA, from the supply state | noise_stretch | 0.2 |  |
+| clamp_ac | rail clamp loop gain, and its current below 3.2 V | clamp_phase_margin, clamp_leak, clamp_voltage | 0.4 to 0.6 |  |
+| bias_start | rail ramp from the zero-current state, and a second cell released from it on a steady rail | bias_start, bias_startup | 0.3 to 0.4 |  |
+| latch | turn-off stepped in 0.1 ns steps across the zero crossing, real tank | latch_boundary | 4.0 to 4.4 |  |
+| trim | rect_delay at all 16 codes | trim_range, trim_step, trim_monotonic | 3.0 to 3.1 |  |
 | bridge | rect_bridge alone, each PMOS switch driven on and carrying about 13 mA into the reservoir (signoff/rect_bridge.toml, extracted) | switch_on_resistance | under 0.2 |  |
-| supervisor | rail ramp up and down, passive start, shifters from the zero state and set the wrong way | uv_trip_margin, passive_rail, shifter_held_low | 5.7 to 11.7 |  |
-| pg_dip | vreg dips of 50 ns and longer under a clocked load | pg_held_in_dip, pg_fall_after_dip, pg_held_clocked_load | 5.9 to 7.3 |  |
-| cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 0.6 to 0.7 |  |
+| supervisor | rail ramp up and down, passive start, shifters from the zero state and set the wrong way | uv_trip_margin, passive_rail, shifter_held_low | 12.1 to 21.8 |  |
+| pg_dip | vreg dips of 50 ns and longer under a clocked load | pg_held_in_dip, pg_fall_after_dip, pg_held_clocked_load | 10.2 to 12.4 |  |
+| cosim | cal_logic through the stdcell interface against a bench latch | cosim_search, cosim_rerun | 1.0 to 1.3 |  |
 | rect_core | rectifier core alone, efficiency at a fixed code (design bench outside CI, no row) | | about 11, in an earlier run |  |
