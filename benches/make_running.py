@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parents[1]
 STATE = ROOT / "build/signoff/offline.sim.running_state/spec/running_state/tt/state.raw"
 OUTPUT = ROOT / "benches/running.inc"
 RAIL = 2.5
-# Every node of the chip is held through the operating point, so only the devices' own inner
-# nodes are solved there. The carrier, tank and bench sources start from their own values, and
-# the logic's interface from its reset, since the forced-code runs have no logic.
+# The chip's nodes are held through the operating point, so only the devices' own inner nodes and
+# the nodes left out below are solved there. The carrier, tank and bench sources start from their
+# own values, and the logic's interface from its reset.
 # The delay lines' device nodes (xdelaya.xc1.1) are left out, so the same state also serves the
 # extracted delay line, whose devices are renumbered.
 # The loads on pg and done are left out as well: the running state was taken while their pins were
