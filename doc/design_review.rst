@@ -232,6 +232,8 @@ whole-circuit figures are in the README's results, from the CI run named there.
        CI run of b7aad2d every system, recovery, release, droop and efficiency run reached its end. The
        start-up runs at tt and slow_cold stopped at 3.875 us on a breakpoint of the bench clock; with a
        clock without breakpoints every run of the CI run of 1ed36e0 reached its end (design notes).
+       In the CI run of 0666cce, with KLU and the 0.3 ns cap at tt and slow_cold, four whole-circuit
+       runs stopped again (fast_hot system and recovery, tt droop and release); they are listed.
    * - Supply start
      - At 3.3 V and -20 C the start-up holds on the bandgap drive and pass gate stayed on, so vreg never rose.
      - high

@@ -38,7 +38,7 @@ The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME)
 | pg high, 30 mismatch samples at 3.3 V and -20 C (project) | 1 | 30 of 30 | | | met |
 | Supply start, fast transistors and slow passives, 3.3 V, -20 C (project, signoff/crossings.toml) | pg, 5% | pg | | | met |
 | Regulator phase margin, 10 uA to 1 mA | 45 deg | | | worst 63.3 deg | met |
-| Bandgap phase margin | 45 deg | | worst 76.8 deg | | met |
+| Bandgap phase margin | 45 deg | | worst 76.7 deg | | met |
 | Rail clamp phase margin | 45 deg | 76.5 deg | no value | 74.7 deg | open at slow_cold |
 | Clamp current at 3.2 V (project) | 1 uA | | | worst 0.77 uA | met |
 | Latch boundary (project) | 0.25 ns | | | worst +0.21 ns | met |
