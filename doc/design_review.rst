@@ -238,4 +238,5 @@ whole-circuit figures are in the README's results, from the CI run named there.
      - At 3.3 V and -20 C the start-up holds on the bandgap drive and pass gate stayed on, so vreg never rose.
      - high
      - Both holds take bias_ok as their gate.
-     - reference (pg_mismatch_high_cold), signoff/crossings.toml.
+     - reference (pg_mismatch_high_cold: pg high in 30 of 30 samples; vreg_mismatch_high_cold 5.58%,
+       listed with DR7) and signoff/crossings.toml (SIGNOFF PASS), CI run of 0666cce, schematic.
