@@ -705,9 +705,10 @@ Whole circuit on the extracted delay lines
   as the 4.6 ns of extra fixed delay predicts, and stopped with "timestep too small" on a bandgap
   npn13G2 at 17.65 us (``signoff sim signoff/outrect.toml system --corner tt``, extracted delay
   lines, run without the step cap that the whole-circuit benches now use). The fixed stage has to lose
-  about that much delay before the whole-circuit rows can hold on the extracted view, so outrect.toml
-  does not name the layout yet and the whole circuit is judged with the schematic delay line. The
-  drawn line is judged in signoff/rect_delay.toml, and the gap is listed in the open items.
+  about that much delay, but that is not the whole repair, because the rectifier also fails with the
+  drawn comparator (see the layout of rect_comparator). outrect.toml therefore does not name the
+  layout, and the whole circuit is judged with the schematic delay line. The drawn line is judged in
+  signoff/rect_delay.toml, and the gap is listed in the open items.
 
 Start-up stopped on a clock edge
   In the CI run of 8c28b9f the start-up runs from the zero state at tt and slow_cold stopped with
@@ -769,6 +770,23 @@ Floating input well of rect_comparator
   from vrect. The island's tie stood past its last device, and the vrect track was drawn only as far
   as the device terminals on it, so the tie's metal5 drop landed beside the track. Fix: the well and
   substrate ties widen their nets' track spans like any other terminal.
+
+Drawn comparator fails in the rectifier
+  The rect_core bench at typical (code 8, rail preset at 2.5 V and released, its servo on the
+  carrier, extracted netlists of the layout scripts, capacitance only) holds its rail with the
+  schematic core, with the drawn bridge alone and with the drawn delay line alone. With the drawn
+  comparator the rail falls at every carrier amplitude tried, the switches turn on late, and over the
+  window the cell returns energy to the coil. With the comparator's couplings between its own signal
+  nets taken out of its extracted netlist, and those to vss, vctl and vrect kept, the core holds its
+  rail as the schematic does. Taking out only the ac to cg coupling does not help, and taking out only
+  those of the arm and latch path, or only those of the driver path, helps in part, so the fault is
+  the coupling among the comparator's signal nets as drawn rather than one crossing. The whole circuit
+  on the drawn core at typical fails the same way. From a zero start the rail charges passively until
+  en_hv rises, stops once the comparators switch actively, and pg never rises. On a rail held at
+  2.5 V with 1 mA the switches turn off well after their current reverses at every code, so the
+  rectifier takes more from its rail than it gives. Not fixed yet. The comparator's signal nets have
+  to be drawn apart or shielded and the cell extracted again, and until then signoff/outrect.toml keeps
+  the schematic core.
 
 
 Layout of rect_bridge

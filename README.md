@@ -13,7 +13,7 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 ## Results
 
-Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below still run on the schematics with their estimated wire loads (see the design notes). Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
+Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below run on the schematics with their estimated wire loads, because the drawn core fails in the whole circuit. With the drawn comparator the rectifier at typical draws more from its rail than it delivers, because of the coupling between the comparator's own signal nets as drawn, so the rail is not held and the start does not reach pg (design notes). The schematic figures therefore do not describe the drawn core. Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 0666cce, which took about 105 minutes on the machine of the current change; signoff/outrect.toml ended SIGNOFF FAIL on items that signoff/pending now lists, signoff/rect_delay.toml SIGNOFF OPEN, signoff/rect_bridge.toml and signoff/crossings.toml SIGNOFF PASS. In that run four whole-circuit runs stopped with "timestep too small" (fast_hot system and recovery, typical droop and release), most likely because of the KLU solver with the larger step cap (design notes), so their rows have no value there and are listed. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped.
 
@@ -65,7 +65,7 @@ The rail has no upper bound from the link, so rail_clamp, an NMOS shunt under a 
 | vrect | out | 2.0 to 3.3 V | rectified rail, 4.7 nF reservoir off chip |
 | vreg | out | 1.2 V | regulated rail for sg13g2_stdcell logic, 400 pF on chip |
 | v0p4, v0p2 | out | analog | taps of the regulator's divider |
-| pg | out | 1.2 V | power-good, rises at fb 0.55 V and falls at 0.50 V |
+| pg | out | 1.2 V | power-good, rises at fb 0.55 V and falls at 0.50 V with the rail within 2.0 to 3.3 V; on a rail collapsing below that range pg falls later, with vreg already under 1.0 V |
 | clk | in | 1.2 V | 10 MHz, locked to the carrier |
 | code[3:0] | out | 1.2 V | frozen turn-off code |
 | done | out | 1.2 V | calibration finished |
@@ -80,7 +80,7 @@ Two commands cover the work:
 | `make system` | builds the netlists and the logic's cosim library, then runs the whole circuit at typical (`signoff sim signoff/outrect.toml system --corner tt`) |
 | `make test` | runs the measurement tests (pytest) and then `signoff run` on signoff/outrect.toml, signoff/rect_delay.toml, signoff/rect_bridge.toml and signoff/crossings.toml |
 
-`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_bridge.tcl, rect_comparator.tcl and rect_delay.tcl through Magic, on the shared row helpers of layout/rows.tcl), their LVS netlists without the wire estimates into build/lvs, and the Verilator model of cal_logic into build/cosim. signoff/rect_delay.toml and signoff/rect_bridge.toml check the drawn blocks (DRC, LVS, extraction) and run their benches on the extracted netlists (`signoff extract signoff/rect_delay.toml rect_delay` writes one to build/extracted). The whole-circuit benches of signoff/outrect.toml still use the schematics, because the drawn delay line is about 4.6 ns slower at every code (design notes). `make running` writes the running state and the servo amplitudes of the whole-circuit benches, and must follow any change to a schematic or a bench fragment. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
+`make` alone builds the leaf netlists from the xschem schematics into build/spice, the drawn layouts into build/gds (layout/rect_bridge.tcl, rect_comparator.tcl and rect_delay.tcl through Magic, on the shared row helpers of layout/rows.tcl), their LVS netlists without the wire estimates into build/lvs, and the Verilator model of cal_logic into build/cosim. signoff/rect_delay.toml and signoff/rect_bridge.toml check the drawn blocks (DRC, LVS, extraction) and run their benches on the extracted netlists (`signoff extract signoff/rect_delay.toml rect_delay` writes one to build/extracted). The whole-circuit benches of signoff/outrect.toml use the schematics, because the rectifier fails with the drawn comparator, whose own signal nets couple as drawn. The drawn delay line is also about 4.6 ns slower at every code, but shortening its fixed stage is not the whole repair (design notes). `make running` writes the running state and the servo amplitudes of the whole-circuit benches, and must follow any change to a schematic or a bench fragment. A single bench at one corner runs with `signoff sim signoff/outrect.toml BENCH --corner tt`.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification from the benches' printed figures. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its reason, and that list is printed by CI. It also needs ngspice 45 with its XSPICE code models, xschem, Verilator, Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages of requirements.txt and calls `make test`.
 
