@@ -772,8 +772,8 @@ Floating input well of rect_comparator
   substrate ties widen their nets' track spans like any other terminal.
 
 Drawn comparator fails in the rectifier
-  The rect_core bench at typical (code 8, rail preset at 2.5 V and released, its servo on the
-  carrier, extracted netlists of the layout scripts, capacitance only) holds its rail with the
+  Runs of the rect_core bench outside CI at typical (code 8, rail preset at 2.5 V and released, its
+  servo on the carrier, extracted netlists of the layout scripts, capacitance only) hold the rail with the
   schematic core, with the drawn bridge alone and with the drawn delay line alone. With the drawn
   comparator the rail falls at every carrier amplitude tried, the switches turn on late, and over the
   window the cell returns energy to the coil. With the comparator's couplings between its own signal
