@@ -59,8 +59,10 @@ step that will bring the missing test.
    * - DR5
      - pg fell inside the droop that the specification allows, and rose on a ramping reference.
      - medium
-     - pg rises at fb 0.55 V and falls at 0.50 V, with a PMOS input pair, gated by a reference-valid
-       detector that compares vbg with an independent VBE.
+     - pg rises at fb 0.55 V and falls at 0.50 V with the rail at 2.0 to 2.5 V, with a PMOS input pair,
+       gated by a reference-valid detector that compares vbg with an independent VBE. Toward 3.3 V the
+       hysteresis nearly vanishes, because the hysteresis switch's body is at the rail, so there pg can
+       still fall in a load step's droop (listed, pg_comp/fall_after_load_step).
      - startup bench prints vreg when pg rises and the largest vreg during start (project row
        vreg_start_max, 1.32 V); droop bench prints pg's lowest level and the code at the end.
    * - DR6

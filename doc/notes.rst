@@ -357,7 +357,8 @@ Operating point of the AC benches
 pg hysteresis too large
   A 4/2 pair ran in moderate inversion (about 83 mV per e-fold), so the switched 4:1 device gave more
   than 100 mV of hysteresis and pg stayed high at fb 0.45 V. Fix: a 20/1 pair with a 52 um switched
-  device, about 55 mV.
+  device, about 55 mV at a 2.0 to 2.5 V rail. Toward 3.3 V it nearly vanishes, because the switch's
+  body is at the rail (listed).
 
 Reference-valid threshold follows VBE
   The detector compared a tap of the vbg string with one diode-connected VBE, so its threshold fell with

@@ -39,13 +39,15 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=vpg}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=hx}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=tail}
-T {sets 50 mV of hysteresis} 1640 -90 0 0 0.2 0.2 {}
+T {sets 50 mV of hysteresis
+at a 2.0 to 2.5 V rail} 1640 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=M7 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=hx}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=o2}
 C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=d2}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vrect}
-T {switch, gate at rail} 1960 -90 0 0 0.2 0.2 {}
+T {switch, gate at rail
+body at rail: weak at 3.3 V} 1960 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l29 lab=d1}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=d1}

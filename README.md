@@ -65,7 +65,7 @@ The rail has no upper bound from the link, so rail_clamp, an NMOS shunt under a 
 | vrect | out | 2.0 to 3.3 V | rectified rail, 4.7 nF reservoir off chip |
 | vreg | out | 1.2 V | regulated rail for sg13g2_stdcell logic, 400 pF on chip |
 | v0p4, v0p2 | out | analog | taps of the regulator's divider |
-| pg | out | 1.2 V | power-good, rises at fb 0.55 V and falls at 0.50 V with the rail within 2.0 to 3.3 V; on a rail collapsing below that range pg falls later, with vreg already under 1.0 V |
+| pg | out | 1.2 V | power-good, rises at fb 0.55 V and falls at 0.50 V with the rail at 2.0 to 2.5 V. Toward 3.3 V the hysteresis nearly vanishes, because the hysteresis switch's body is at the rail, so pg falls with fb just under 0.55 V and a load step that pulls vreg about 0.1 V low can drop pg and rerun the search (supply_start bench, outside CI, tt, 3.3 V, -20 C, schematic: pg fell with fb at 0.544 V and vreg at 1.074 V). On a rail collapsing below 2.0 V pg falls later, with vreg already under 1.0 V |
 | clk | in | 1.2 V | 10 MHz, locked to the carrier |
 | code[3:0] | out | 1.2 V | frozen turn-off code |
 | done | out | 1.2 V | calibration finished |
