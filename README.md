@@ -15,7 +15,7 @@ Outrect is the power front end of a wearable patch chip that is powered over a 1
 
 Every leaf is a transistor schematic. The rectifier core is also drawn and extracted: rect_bridge is checked on its own (signoff/rect_bridge.toml, with its switch on-resistance row), and rect_delay with rect_comparator (signoff/rect_delay.toml, with the trim rows). The whole-circuit rows below run on the schematics with their estimated wire loads, because the drawn core fails in the whole circuit. With the drawn comparator the rectifier at typical draws more from its rail than it delivers, because of the coupling between the comparator's own signal nets as drawn, so the rail is not held and the start does not reach pg (design notes). The schematic figures therefore do not describe the drawn core. Two faults are planted: a feedback-string fault that the reference bench catches, and a drawing fault in the bridge that LVS catches. The Python model, the logic's own benches and flow, the datasheet and the model and logic faults come later. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 0666cce, which took about 105 minutes on the machine of the current change; signoff/outrect.toml ended SIGNOFF FAIL on items that signoff/pending now lists, signoff/rect_delay.toml SIGNOFF OPEN, signoff/rect_bridge.toml and signoff/crossings.toml SIGNOFF PASS. In that run four whole-circuit runs stopped with "timestep too small" (fast_hot system and recovery, typical droop and release), most likely because of the KLU solver with the larger step cap (design notes), so their rows have no value there and are listed. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped. A later clean-clone CI run of 4d526e0, whose changes after 0666cce are in documents, comments and signoff/pending only, gave the same figures and stops in about 91 minutes, and ended SIGNOFF OPEN for signoff/outrect.toml and signoff/rect_delay.toml and SIGNOFF PASS for the other two.
+The figures come from one CI run (`.ci/run` on a clean clone with an empty HOME) of commit 0666cce, which took about 105 minutes on the machine of the current change; signoff/outrect.toml ended SIGNOFF FAIL on items that signoff/pending now lists, signoff/rect_delay.toml SIGNOFF OPEN, signoff/rect_bridge.toml and signoff/crossings.toml SIGNOFF PASS. In that run four whole-circuit runs stopped with "timestep too small" (fast_hot system and recovery, typical droop and release), most likely because of the KLU solver with the larger step cap (design notes), so their rows have no value there and are listed. Whole-circuit and block figures are schematic figures, and the drawn blocks' figures (trim rows of signoff/rect_delay.toml, the bridge's on-resistance) are extracted, at the three corners of the specification (tt 2.5 V 27 C, slow_cold ss 2.0 V -20 C, fast_hot ff 3.3 V 85 C) unless a row sets its own rail. No whole-circuit figure is taken from a run that stopped. A later clean-clone CI run of 4d526e0, whose changes after 0666cce are in documents, comments and signoff/pending only, gave the same figures and stops in about 91 minutes, and ended SIGNOFF OPEN for signoff/outrect.toml and signoff/rect_delay.toml and SIGNOFF PASS for the other two; a clean-clone CI run of 8708627, again with changes in documents, comments and signoff/pending only, gave the same figures, stops and last lines in about 111 minutes.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
